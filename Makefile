@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------- Makefile
+# akecds build, tests and sign-off
+
+SHELL    := /bin/bash
+CELLS    := csload bias ota cds_amp integrator fbdac comparator clkgen
+XSCHEMRC := design/xschem/xschemrc
+SCHEMS   := $(wildcard design/xschem/*.sch design/xschem/*.sym)
+NETLISTS := $(CELLS:%=design/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM    := build/rtl/column_cosim.vvp
+RTL      := rtl/column_logic.sv rtl/column_cosim.sv
+
+INPUT_MV ?=
+CYCLES   ?= 64
+
+export TMPDIR := /tmp
+
+.PHONY: all netlists rtl test unit logic signoff pending convert clean
+
+all: netlists rtl
+
+# ---------------------------------------------------------------- netlists
+# xschem exits 1 with no netlist where HOME has no .xschem, so it gets a home of its own.
+
+netlists: $(NETLISTS)
+
+design/%.spice: design/xschem/%.sch $(SCHEMS) scripts/stamp_netlist.tcl
+	@mkdir -p build/xschem/home/.xschem
+	HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	tclsh scripts/stamp_netlist.tcl build/xschem/$*.spice design/xschem/$*.sch $@
+
+# ---------------------------------------------------------------- logic for d_cosim
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# ---------------------------------------------------------------- tests
+
+test: all unit logic signoff pending
+
+unit:
+	tclsh tests/all.tcl
+
+logic: $(RTL) tests/logic/sequence_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/sequence_tb.vvp tests/logic/sequence_tb.sv $(RTL)
+	vvp -n build/logic/sequence_tb.vvp | tee build/logic/sequence_tb.log
+	@grep -q '^SEQUENCE PASS' build/logic/sequence_tb.log
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+
+# ---------------------------------------------------------------- one conversion
+# make convert INPUT_MV=250 [CYCLES=64]: one conversion at the typical corner.
+
+convert: all
+	@tclsh scripts/check_convert.tcl "$(INPUT_MV)" "$(CYCLES)"
+	signoff sim signoff/akecds.toml convert --corner tt --out build/convert \
+	  --at input_mv=$(INPUT_MV) --at cycles=$(CYCLES)
+
+clean:
+	rm -rf build

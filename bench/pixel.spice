@@ -1,0 +1,50 @@
+* ---------------------------------------------------------------- pixel.spice
+* Four-transistor pixel and column line bench model
+
+* Rows start at multiples of row. signal1 to signal3 are the line steps of the
+* first three rows as fractions of the 0.5 V full scale, and later rows repeat
+* signal3. noise is the rms reset level of the floating diffusion (kT/C of
+* 32 fF at 27 C), drawn once per row. scale is the charge per volt of line
+* step, set at tt.
+.subckt pixel pix rowrst rowtx vdd vss signal1=0.5 signal2=0.5 signal3=0.5
++ noise=0.36m row=20u boost=1 cline=2p cfd=31f scale=37.8f
+
+* ---------------------------------------------------------------- row driver
+* Behavioural level shifter of the row driver. Reset and row-select gates sit
+* a boost above vdd so that the reset is hard and the select device drops little.
+Breset  rg      vss  V = v(rowrst,vss) * (1 + boost / max(v(vdd,vss), 0.5))
+Bselect rs      vss  V = v(vdd,vss) + boost
+
+* ---------------------------------------------------------------- reset
+* The reset level carries its kT/C noise as a seeded draw on the reset drain,
+* held for one row. The gate overlap of the real reset device gives the
+* feedthrough when rg falls.
+Vnoise  rd      vdd  dc 0 trrandom(2 {row} 0 {noise} 0)
+Xreset  rd      rg   fd  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cfd     fd      vss  {cfd}
+
+* ---------------------------------------------------------------- charge transfer
+* xfer moves to the row's light level with a 50 ns time constant while rowtx
+* is high, holds while both controls are low and returns to 0 during reset.
+* The diffusion loses the signal charge through a 1 fF coupling capacitor, so
+* the charge is exact and does not depend on the time step.
+Blight  light   vss  V = time < row ? signal1 : (time < 2 * row ? signal2 : signal3)
+Bxfer   vss     xfer I = 20u * (v(rowtx,vss) / max(v(vdd,vss), 0.5) * (v(light) - v(xfer))
++                          - v(rowrst,vss) / max(v(vdd,vss), 0.5) * v(xfer))
+Cxfer   xfer    vss  1p
+Rxfer   xfer    vss  1T
+Bcharge charge  vss  V = -0.5 * scale / 1f * v(xfer)
+Ccharge charge  fd   1f
+
+* ---------------------------------------------------------------- readout
+* The follower gate is kept small against the diffusion, because its Cgs
+* bootstraps the diffusion to the line and slows the line after reset.
+Xfollow vdd     fd   sf  vss  sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xselect sf      rs   pix vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- column line
+Cline   pix     vss  {cline}
+.ends pixel

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 0 60 0 {}
+L 4 -60 180 60 180 {}
+L 4 -60 0 -60 180 {}
+L 4 60 0 60 180 {}
+L 7 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=ibias dir=inout}
+T {ibias} -55 14 0 0 0.2 0.2 {}
+L 7 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vbl dir=out}
+T {vbl} -55 34 0 0 0.2 0.2 {}
+L 7 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vbn dir=out}
+T {vbn} -55 54 0 0 0.2 0.2 {}
+L 7 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbp dir=out}
+T {vbp} -55 74 0 0 0.2 0.2 {}
+L 7 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vcn dir=out}
+T {vcn} -55 94 0 0 0.2 0.2 {}
+L 7 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vcp dir=out}
+T {vcp} -55 114 0 0 0.2 0.2 {}
+L 7 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vdd dir=inout}
+T {vdd} -55 134 0 0 0.2 0.2 {}
+L 7 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
+T {vss} -55 154 0 0 0.2 0.2 {}
+T {@symname} -55 185 0 0 0.3 0.3 {}
+T {@name} -55 -25 0 0 0.3 0.3 {}
