@@ -18,7 +18,9 @@ Bselect rs      vss  V = v(vdd,vss) + boost
 * ---------------------------------------------------------------- reset
 * The reset level carries its kT/C noise as a seeded draw on the reset drain,
 * held for one row. The gate overlap of the real reset device gives the
-* feedthrough when rg falls.
+* feedthrough when rg falls. The diffusion is 32 fF with the transfer
+* capacitor, so that its feedthrough of about 10 mV has settled on the 6 pF
+* line (with Cin) in the cycle and a half before az opens.
 Vnoise  rd      vdd  dc 0 trrandom(2 {row} 0 {noise} 0)
 Xreset  rd      rg   fd  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,5 +48,6 @@ Xselect sf      rs   pix vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- column line
+* The 2 pF of the column line is part of this model, not of the benches.
 Cline   pix     vss  {cline}
 .ends pixel

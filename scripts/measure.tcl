@@ -408,6 +408,157 @@ proc measure::return_ratio {s1 o1 s2 o2} {
     return [c_div [c_mul [c_sub $b $c] $b] $passive]
 }
 
+# Gain, unity frequency and both margins of each state's injection table
+# loop_STATE.txt (columns s1 o1 s2 o2 for the differential loop, s3 o3 s4 o4
+# for the common-mode loop). The deck prints op_cm_error_mv once per state, in
+# order, and a common mode more than limit_mv from VCM fails.
+proc measure::loop_states {folder states limit_mv} {
+    set errors [log_figures [file join $folder run.log] op_cm_error_mv]
+    if {[llength $errors] != [llength $states]} {
+        error "run.log gives [llength $errors] operating points for [llength $states] states"
+    }
+    foreach state $states error $errors {
+        if {abs($error) > $limit_mv} {
+            error "the output common mode of state $state is $error mV from VCM, beyond $limit_mv mV"
+        }
+    }
+    set columns {frequency}
+    foreach name {s1 o1 s2 o2 s3 o3 s4 o4} {
+        lappend columns $name.re $name.im
+    }
+    set results [dict create]
+    foreach state $states {
+        set table [read_table [file join $folder loop_$state.txt] $columns]
+        set frequencies [dict get $table frequency]
+        foreach loop {dm cm} first {1 3} {
+            set second [expr {$first + 1}]
+            set reals {}
+            set imaginaries {}
+            for {set index 0} {$index < [llength $frequencies]} {incr index} {
+                set ratio [return_ratio {*}[lmap name [list s$first o$first s$second o$second] {
+                    list [lindex [dict get $table $name.re] $index] [lindex [dict get $table $name.im] $index]
+                }]]
+                lappend reals [lindex $ratio 0]
+                lappend imaginaries [lindex $ratio 1]
+            }
+            set margin [loop_margin $frequencies $reals $imaginaries]
+            dict set results $state pm_$loop [dict get $margin phase_margin_deg]
+            dict set results $state unity_$loop [dict get $margin unity_hz]
+        }
+        set gain [c_div [list [lindex [dict get $table o1.re] 0] [lindex [dict get $table o1.im] 0]] \
+            [list [lindex [dict get $table s1.re] 0] [lindex [dict get $table s1.im] 0]]]
+        dict set results $state gain_db [magnitude_db {*}$gain]
+    }
+    return $results
+}
+
+proc measure::print_loops {results} {
+    set states [dict keys $results]
+    foreach state $states {
+        figure gain_db_$state [dict get $results $state gain_db]
+        figure pm_dm_deg_$state [dict get $results $state pm_dm]
+        figure pm_cm_deg_$state [dict get $results $state pm_cm]
+        figure unity_mhz_$state [expr {[dict get $results $state unity_dm] / 1e6}]
+    }
+    figure gain_db [smallest [lmap state $states {dict get $results $state gain_db}]]
+    figure pm_dm_deg [smallest [lmap state $states {dict get $results $state pm_dm}]]
+    figure pm_cm_deg [smallest [lmap state $states {dict get $results $state pm_cm}]]
+}
+
+# Least-squares slope of values against times.
+proc measure::slope {times values} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "a slope needs two or more equal-length samples"
+    }
+    set mean_time [expr {[tcl::mathop::+ {*}$times] / double($count)}]
+    set mean_value [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach time $times value $values {
+        set covariance [expr {$covariance + ($time - $mean_time) * ($value - $mean_value)}]
+        set variance [expr {$variance + ($time - $mean_time) ** 2}]
+    }
+    if {$variance == 0} {
+        error "all samples are at one time"
+    }
+    return [expr {$covariance / $variance}]
+}
+
+# ---------------------------------------------------------------- noise
+# ngspice prints each MOS device's integrated output noise as
+# onoise_total.m.PATH.msky130_fd_pr__MODEL, and its parts (1overf, id, rd and
+# the others) with the part name after one more dot. Sections open with a
+# line "noise_section NAME" and close at the next such line.
+
+proc measure::noise_sections {path} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sections [dict create]
+    set section ""
+    foreach line $lines {
+        if {[regexp {^\s*noise_section\s+(\S+)\s*$} $line -> name]} {
+            set section [expr {$name eq "end" ? "" : $name}]
+            if {$section ne ""} {
+                dict set sections $section {}
+            }
+            continue
+        }
+        if {$section eq "" || ![regexp {^\s*onoise_total\.(m\.\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$path: the noise of $name is '$value'"
+        }
+        dict lappend sections $section $name $value
+    }
+    dict for {section entries} $sections {
+        if {![llength $entries]} {
+            error "$path: noise section $section holds no device"
+        }
+    }
+    return $sections
+}
+
+# Thermal output noise power of the devices whose path holds one of the
+# patterns: each device's total less its flicker part, in V^2.
+proc measure::thermal_power {entries patterns} {
+    set totals [dict create]
+    set flicker [dict create]
+    foreach {name value} $entries {
+        set last [lindex [split $name .] end]
+        if {[string match msky130_fd_pr__* $last]} {
+            dict set totals $name $value
+        } elseif {$last eq "1overf"} {
+            dict set flicker [string range $name 0 end-7] $value
+        }
+    }
+    set power 0.0
+    set matched 0
+    dict for {device total} $totals {
+        set wanted 0
+        foreach pattern $patterns {
+            if {[string first $pattern $device] >= 0} {
+                set wanted 1
+            }
+        }
+        if {!$wanted} {
+            continue
+        }
+        incr matched
+        set part [expr {[dict exists $flicker $device] ? [dict get $flicker $device] : 0.0}]
+        set power [expr {$power + max(0.0, $total ** 2 - $part ** 2)}]
+    }
+    if {!$matched} {
+        error "no device matches [join $patterns {, }]"
+    }
+    return $power
+}
+
 # ---------------------------------------------------------------- printing
 
 proc measure::figure {name value {format %.6g}} {

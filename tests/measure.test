@@ -274,4 +274,129 @@ test return-ratio-swapped {swapping the injections inverts the loop and is caugh
     expr {$real < 0 || abs($real) < 1}
 } -result 1
 
+# ---------------------------------------------------------------- logs
+
+test log-figures {figures are read from a log in order} -body {
+    measure::log_figures [file join $cases loop_log_good.txt] op_cm_error_mv
+} -result {0.978561 -5.24919 1.23853}
+
+test log-garbled {a garbled figure fails} -body {
+    measure::log_figures [file join $cases loop_log_garbled.txt] op_cm_error_mv
+} -returnCodes error -match glob -result {*op_cm_error_mv = '1.2x3' is not a number}
+
+test log-missing {a missing log fails} -body {
+    measure::log_figures [file join $cases no_such_log.txt] op_cm_error_mv
+} -returnCodes error -match glob -result {no log *}
+
+# ---------------------------------------------------------------- settling and slope
+
+test last-outside {the last sample outside the band} -body {
+    set times {0 1 2 3 4 5}
+    set values {0.0 0.05 -0.03 0.01 0.005 0.0}
+    set references {0 0 0 0 0 0}
+    measure::last_outside $times $values $references {1 2 3 4} 0.02
+} -result 2
+
+test last-outside-order {a late excursion counts however the early ones lie} -body {
+    set times {0 1 2 3 4 5}
+    set references {0 0 0 0 0 0}
+    list [measure::last_outside $times {0.03 0 0 0.03 0 0} $references {0 1 2 3 4 5} 0.02] \
+        [measure::last_outside $times {0 0 0.03 0 0 0} $references {0 1 2 3 4 5} 0.02]
+} -result {3 2}
+
+test last-outside-unsettled {a value still outside at the end fails} -body {
+    measure::last_outside {0 1 2} {0 0 0.05} {0 0 0} {0 1 2} 0.02
+} -returnCodes error -match glob -result {still 50.0 mV off*}
+
+test slope-known {the slope of a line with an offset} -body {
+    format %.6f [measure::slope {0 1 2 3} {1.0 3.0 5.0 7.0}]
+} -result 2.000000
+
+test slope-sign {a falling line has a negative slope} -body {
+    format %.6f [measure::slope {0 1 2 3} {7.0 5.0 3.0 1.0}]
+} -result -2.000000
+
+# ---------------------------------------------------------------- noise
+
+test noise-thermal {the thermal power of the matched devices, flicker taken out} -body {
+    set sections [measure::noise_sections [file join $cases noise_log_good.txt]]
+    list [format %.4g [measure::thermal_power [dict get $sections az] {.xcds.x_ota.}]] \
+        [format %.4g [measure::thermal_power [dict get $sections line] {.xpixel. .xload.}]]
+} -result {8e-10 2.5e-09}
+
+test noise-sections {sections are kept apart} -body {
+    dict keys [measure::noise_sections [file join $cases noise_log_good.txt]]
+} -result {az line}
+
+test noise-no-device {a pattern that matches no device fails} -body {
+    set sections [measure::noise_sections [file join $cases noise_log_good.txt]]
+    measure::thermal_power [dict get $sections az] {.xint.x1.}
+} -returnCodes error -result {no device matches .xint.x1.}
+
+test noise-empty {a section with no device fails} -body {
+    measure::noise_sections [file join $cases noise_log_empty.txt]
+} -returnCodes error -match glob -result {*noise section az holds no device}
+
+test noise-garbled {a garbled noise value fails} -body {
+    measure::noise_sections [file join $cases noise_log_garbled.txt]
+} -returnCodes error -match glob -result {*is '4.0e-0#'}
+
+# ---------------------------------------------------------------- loop states
+# A run folder written here holds the log and one injection table a state,
+# made from the transconductor model above.
+
+proc write_loop_folder {folder states gm cm_errors} {
+    file mkdir $folder
+    set log [open [file join $folder run.log] w]
+    foreach state $states error $cm_errors {
+        puts $log "state $state"
+        puts $log "op_cm_error_mv = $error"
+    }
+    close $log
+    foreach state $states {
+        set channel [open [file join $folder loop_$state.txt] w]
+        set header frequency
+        foreach name {s1 o1 s2 o2 s3 o3 s4 o4} {
+            append header " $name $name"
+        }
+        puts $channel $header
+        for {set step 0} {$step <= 200} {incr step} {
+            set frequency [expr {10 ** (1 + $step / 20.0)}]
+            lassign [amplifier_responses $gm 15e-9 1e-12 0.7e-12 0.3e-12 $frequency] s1 o1 s2 o2
+            lassign [amplifier_responses [expr {$gm / 2}] 15e-9 1e-12 0.7e-12 0.3e-12 $frequency] s3 o3 s4 o4
+            puts $channel [join [concat $frequency $s1 $o1 $s2 $o2 $s3 $o3 $s4 $o4]]
+        }
+        close $channel
+    }
+}
+
+test loop-states {gain and margins of each state from its table} -body {
+    set folder [makeDirectory loop_good]
+    write_loop_folder $folder {p1 p2} 60e-6 {1.0 -2.0}
+    set results [measure::loop_states $folder {p1 p2} 20.0]
+    list [format %.2f [dict get $results p1 gain_db]] [expr {[dict get $results p1 pm_dm] > 89}] \
+        [expr {[dict get $results p2 unity_cm] < [dict get $results p2 unity_dm]}]
+} -cleanup {
+    removeDirectory loop_good
+} -result {72.04 1 1}
+
+test loop-states-common-mode {an operating point 25 mV from VCM fails} -body {
+    set folder [makeDirectory loop_cm]
+    write_loop_folder $folder {p1 p2} 60e-6 {1.0 25.0}
+    measure::loop_states $folder {p1 p2} 20.0
+} -cleanup {
+    removeDirectory loop_cm
+} -returnCodes error -match glob -result {*state p2 is 25.0 mV from VCM*}
+
+test loop-states-missing {a state without its table fails} -body {
+    set folder [makeDirectory loop_short]
+    write_loop_folder $folder {p1} 60e-6 {1.0}
+    set log [open [file join $folder run.log] a]
+    puts $log "op_cm_error_mv = 1.0"
+    close $log
+    measure::loop_states $folder {p1 p2} 20.0
+} -cleanup {
+    removeDirectory loop_short
+} -returnCodes error -match glob -result {no table *loop_p2.txt}
+
 cleanupTests

@@ -1,0 +1,95 @@
+* ---------------------------------------------------------------- cds_rig.spice
+* CDS amplifier with its pixel, line and integrator load, held for .op
+
+.param signal=0 period=250n
+
+* ---------------------------------------------------------------- pixel, line, bias
+vlevel   level  0  {signal}
+xpixel   pix rowrst rowtx level vdd 0  pixel
+xload    pix vbl 0  csload
+xbias    ibias vbl vbn vbp vcn vcp vdd 0  bias
+
+* ---------------------------------------------------------------- controls
+* The row sequence of the logic from the cycle that starts at 10 us: rowrst
+* in cycles 1 to 3, az until the falling edge of cycle 5, rowtx in cycles 6 to
+* 10, sin until the falling edge of cycle 12, conversion phases from cycle 13
+* until 14 us, after which the output is held with only c1 and c2 running.
+* Each source has a dc level that .control sets for the operating point of
+* the state under test.
+.subckt phase in out outb vdd
+xa in   0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
+xb outb 0 0 vdd vdd out  sky130_fd_sc_hd__inv_2
+.ends
+vrowrst  rowrst_s  0  dc 0 pwl(0 0 10u 0 10.0005u {vdd} 10.75u {vdd} 10.7505u 0)
+vrowtx   rowtx_s   0  dc 0 pwl(0 0 11.25u 0 11.2505u {vdd} 12.5u {vdd} 12.5005u 0)
+vaz      az_s      0  dc 0 pwl(0 {vdd} 11.125u {vdd} 11.1255u 0)
+vsin     sin_s     0  dc 0 pwl(0 {vdd} 12.875u {vdd} 12.8755u 0)
+vrst     rst_s     0  dc 0 pwl(0 {vdd} 13u {vdd} 13.0005u 0 14u 0 14.0005u {vdd})
+vc1      c1_s      0  dc 0 pulse(0 {vdd} 5n   0.3n 0.3n 113n {period})
+vc2      c2_s      0  dc 0 pulse(0 {vdd} 131n 0.3n 0.3n 112n {period})
+vp1      p1_s      0  dc 0 pulse(0 {vdd} 13.005u 0.3n 0.3n 113n {period} 4)
+vp1d     p1d_s     0  dc 0 pulse(0 {vdd} 13.005u 0.3n 0.3n 115n {period} 4)
+vp2      p2_s      0  dc 0 pulse(0 {vdd} 13.131u 0.3n 0.3n 112n {period} 4)
+vp2d     p2d_s     0  dc 0 pulse(0 {vdd} 13.131u 0.3n 0.3n 114n {period} 4)
+vq       q_s       0  dc 0 pulse(0 {vdd} 13.255u 0.3n 0.3n 249n 500n 2)
+vhalf    half_s    0  dc 0 pwl(0 0 13u 0 13.0005u {vdd} 13.25u {vdd} 13.2505u 0)
+xrowrst  rowrst_s  rowrst  rowrst_b  vdd phase
+xrowtx   rowtx_s   rowtx   rowtx_b   vdd phase
+xaz      az_s      az      azb       vdd phase
+xsin     sin_s     sin     sinb      vdd phase
+xrst     rst_s     rst     rstb      vdd phase
+xc1      c1_s      c1      c1b       vdd phase
+xc2      c2_s      c2      c2b       vdd phase
+xp1      p1_s      p1      p1b       vdd phase
+xp1d     p1d_s     p1d     p1db      vdd phase
+xp2      p2_s      p2      p2b       vdd phase
+xp2d     p2d_s     p2d     p2db      vdd phase
+xq       q_s       q       qb        vdd phase
+xhalf    half_s    half    half_b    vdd phase
+
+* ---------------------------------------------------------------- CDS amplifier and its load
+xcds     pix vcm az azb sin sinb cdsp cdsn c1 c1b c2 c2b vbn vbp vcn vcp vdd 0  cds_amp
+xint     cdsp cdsn dacap dacan dacbp dacbn intp intn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
++        vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd 0  integrator
+xcmp     intp intn p1 cq cqb vdd 0  comparator
+xdac     q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd 0  fbdac
+
+* ---------------------------------------------------------------- holding paths
+* Open during the transient. For the operating point of a state, .control
+* closes the paths of the nodes that float in it (1 mOhm), and each such node
+* is tied through an inductor to its settled offset from the node that drives
+* it, so the dc loops stay closed. The inductors are 10 TH for .op and .ac,
+* which leaves a 1 pF node free above 1 Hz, and 1 GH in the transient, where
+* 10 TH stalls the time step. The sampling capacitors' plates, which float
+* outside the conversion, are tied to ground.
+vss      vss    0  0
+bcm_cds  cds_cm 0  V = (v(cdsp) + v(cdsn)) / 2
+bcm_int  int_cm 0  V = (v(intp) + v(intn)) / 2
+.subckt hold node reference
+vhold reference a dc 0
+rhold a b 1e15
+lhold b node 1e9
+.ends
+xh_csp   xcds.sump          cdsp    hold
+xh_csn   xcds.sumn          cdsn    hold
+xh_ccm   xcds.x_ota.cmfb    cds_cm  hold
+xh_cap   xcds.ap            vss     hold
+xh_can   xcds.an            vss     hold
+xh_isp   xint.sum_p         intp    hold
+xh_isn   xint.sum_n         intn    hold
+xh_icm   xint.x1.cmfb       int_cm  hold
+xh_lap   xint.la_p          vss       hold
+xh_rap   xint.ra_p          vss       hold
+xh_lbp   xint.lb_p          vss       hold
+xh_rbp   xint.rb_p          vss       hold
+xh_lan   xint.la_n          vss       hold
+xh_ran   xint.ra_n          vss       hold
+xh_lbn   xint.lb_n          vss       hold
+xh_rbn   xint.rb_n          vss       hold
+
+* ---------------------------------------------------------------- injections
+iinj_sp  0  xcds.sump        dc 0 ac 0
+iinj_sn  0  xcds.sumn        dc 0 ac 0
+iinj_op  0  cdsp             dc 0 ac 0
+iinj_on  0  cdsn             dc 0 ac 0
+iinj_cm  0  xcds.x_ota.cmfb  dc 0 ac 0

@@ -1,0 +1,165 @@
+* ota_cds.sp: CDS amplifier OTA gain, loop margins and hold droop
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include bench/sources.spice
+.include bench/pixel.spice
+.include design/cds_amp.spice
+.include design/integrator.spice
+.include design/comparator.spice
+.include design/fbdac.spice
+.include design/csload.spice
+.include design/bias.spice
+.include bench/cds_rig.spice
+.param vdd=1.8
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ---------------------------------------------------------------- holding paths
+set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn )
+set nodes = ( xcds.sump xcds.sumn xcds.x_ota.cmfb xcds.ap xcds.an xint.sum_p xint.sum_n xint.x1.cmfb xint.la_p xint.ra_p xint.lb_p xint.rb_p xint.la_n xint.ra_n xint.lb_n xint.rb_n )
+set refs  = ( cdsp cdsn cds_cm vss vss intp intn int_cm vss vss vss vss vss vss vss vss )
+set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 )
+
+* ---------------------------------------------------------------- states
+* autozero, transfer, and hold with the integrator sampling (p1) and not (p2),
+* each read 100 ns into its clock phase. A 1 in a state's hold list closes
+* the holding path of that node.
+set states = ( az transfer hold_cs hold_free )
+set times  = ( 11.1u 12.85u 13.6u 13.725u )
+set hold_az        = ( 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1 )
+set hold_transfer  = ( 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 )
+set hold_hold_cs   = ( 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 )
+set hold_hold_free = ( 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 )
+set levels = ( 0 0.5 1 )
+set level_names = ( zero half full )
+
+foreach level 1 2 3
+  alterparam signal = $levels[$level]
+  reset
+  tran 10n 30u
+  set tranplot = $curplot
+  let droop = v(cdsp) - v(cdsn)
+  let clock = v(c1)
+  wrdata droop_{$level_names[$level]}.txt droop clock
+
+  foreach state 1 2 3 4
+    setplot $tranplot
+    set name = {$states[$state]}_{$level_names[$level]}
+    set at = $times[$state]
+    let supply = v(vdd)[length(v(vdd)) - 1]
+
+* settled offsets of every floating node from the node that drives it
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+      if $fixed[$k] = 1
+        let offset = - v({$nodes[$k]})
+      else
+        let offset = v({$refs[$k]}) - v({$nodes[$k]})
+      end
+      meas tran held find offset at=$at
+      alter v.xh_{$holds[$k]}.vhold dc = $&held
+    end
+
+* control levels of the state
+    alter vrowrst dc = 0
+    alter vrowtx dc = 0
+    alter vq dc = 0
+    alter vhalf dc = 0
+    alter vaz dc = 0
+    alter vsin dc = 0
+    alter vrst dc = 0
+    alter vc1 dc = 0
+    alter vc2 dc = 0
+    alter vp1 dc = 0
+    alter vp1d dc = 0
+    alter vp2 dc = 0
+    alter vp2d dc = 0
+    if $state = 1
+      alter vaz dc = $&supply
+      alter vsin dc = $&supply
+      alter vrst dc = $&supply
+      alter vc1 dc = $&supply
+      set flags = ( $hold_az )
+    end
+    if $state = 2
+      alter vsin dc = $&supply
+      alter vrst dc = $&supply
+      alter vc1 dc = $&supply
+      set flags = ( $hold_transfer )
+    end
+    if $state = 3
+      alter vc1 dc = $&supply
+      alter vp1 dc = $&supply
+      alter vp1d dc = $&supply
+      set flags = ( $hold_hold_cs )
+    end
+    if $state = 4
+      alter vc2 dc = $&supply
+      alter vp2 dc = $&supply
+      alter vp2d dc = $&supply
+      set flags = ( $hold_hold_free )
+    end
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+      alter l.xh_{$holds[$k]}.lhold = 1e13
+      if $flags[$k] = 1
+        alter r.xh_{$holds[$k]}.rhold = 1m
+      end
+    end
+
+    op
+    let op_cm_error = ((v(cdsp) + v(cdsn)) / 2 - v(vcm)) * 1e3
+    let op_out = (v(cdsp) - v(cdsn)) * 1e3
+    echo "state {$name}"
+    echo "op_cm_error_mv = $&op_cm_error"
+    echo "op_out_mv = $&op_out"
+
+* differential: current into the summing nodes, then into the outputs
+    alter iinj_sp acmag = 1
+    alter iinj_sn acmag = 1
+    alter iinj_sn acphase = 180
+    ac dec 20 10 2g
+    set ac1 = $curplot
+    alter iinj_sp acmag = 0
+    alter iinj_sn acmag = 0
+    alter iinj_op acmag = 1
+    alter iinj_on acmag = 1
+    alter iinj_on acphase = 180
+    ac dec 20 10 2g
+    set ac2 = $curplot
+    alter iinj_op acmag = 0
+    alter iinj_on acmag = 0
+
+* common mode: current into the CMFB node, then half into each output
+    alter iinj_cm acmag = 1
+    ac dec 20 10 2g
+    set ac3 = $curplot
+    alter iinj_cm acmag = 0
+    alter iinj_op acmag = 0.5
+    alter iinj_on acmag = 0.5
+    alter iinj_on acphase = 0
+    ac dec 20 10 2g
+    set ac4 = $curplot
+    alter iinj_op acmag = 0
+    alter iinj_on acmag = 0
+
+    let s1 = {$ac1}.v(xcds.sump) - {$ac1}.v(xcds.sumn)
+    let o1 = {$ac1}.v(cdsp) - {$ac1}.v(cdsn)
+    let s2 = {$ac2}.v(xcds.sump) - {$ac2}.v(xcds.sumn)
+    let o2 = {$ac2}.v(cdsp) - {$ac2}.v(cdsn)
+    let s3 = {$ac3}.v(xcds.x_ota.cmfb)
+    let o3 = ({$ac3}.v(cdsp) + {$ac3}.v(cdsn)) / 2
+    let s4 = {$ac4}.v(xcds.x_ota.cmfb)
+    let o4 = ({$ac4}.v(cdsp) + {$ac4}.v(cdsn)) / 2
+    wrdata loop_{$name}.txt s1 o1 s2 o2 s3 o3 s4 o4
+    destroy $ac1 $ac2 $ac3 $ac4
+
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+      alter r.xh_{$holds[$k]}.rhold = 1e15
+      alter l.xh_{$holds[$k]}.lhold = 1e9
+    end
+  end
+  destroy $tranplot
+end
+.endc
+.end
