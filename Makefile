@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl test unit logic signoff pending convert clean
+.PHONY: all netlists rtl test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 clean
 
 all: netlists rtl
 
@@ -68,6 +68,13 @@ convert: all
 	@tclsh scripts/check_convert.tcl "$(INPUT_MV)" "$(CYCLES)"
 	signoff sim signoff/akecds.toml convert --corner tt --out build/convert \
 	  --at input_mv=$(INPUT_MV) --at cycles=$(CYCLES)
+
+# ---------------------------------------------------------------- review runs
+# Outside CI. Each works on a copy of the tree in build/review and writes its
+# summary to build/review/RUN.txt; the results are kept in doc/review_runs.rst.
+
+review-r1 review-r2 review-r3 review-r7: all
+	tclsh scripts/review.tcl $(@:review-%=%)
 
 clean:
 	rm -rf build

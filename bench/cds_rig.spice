@@ -14,18 +14,19 @@ xbias    ibias vbl vbn vbp vcn vcp vdd 0  bias
 * in cycles 1 to 3, az until the falling edge of cycle 5, rowtx in cycles 6 to
 * 10, sin until the falling edge of cycle 12, conversion phases from cycle 13
 * until 14 us, after which the output is held with only c1 and c2 running.
-* Each source has a dc level that .control sets for the operating point of
-* the state under test.
+* Each source's dc level equals its level at the start of the transient, so
+* the first operating point has the pixel in reset and the amplifiers in
+* autozero, and .control sets it for the operating point of each state.
 .subckt phase in out outb vdd
 xa in   0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 xb outb 0 0 vdd vdd out  sky130_fd_sc_hd__inv_2
 .ends
-vrowrst  rowrst_s  0  dc 0 pwl(0 0 10u 0 10.0005u {vdd} 10.75u {vdd} 10.7505u 0)
+vrowrst  rowrst_s  0  dc {vdd} pwl(0 {vdd} 1u {vdd} 1.0005u 0 10u 0 10.0005u {vdd} 10.75u {vdd} 10.7505u 0)
 vrowtx   rowtx_s   0  dc 0 pwl(0 0 11.25u 0 11.2505u {vdd} 12.5u {vdd} 12.5005u 0)
-vaz      az_s      0  dc 0 pwl(0 {vdd} 11.125u {vdd} 11.1255u 0)
-vsin     sin_s     0  dc 0 pwl(0 {vdd} 12.875u {vdd} 12.8755u 0)
-vrst     rst_s     0  dc 0 pwl(0 {vdd} 13u {vdd} 13.0005u 0 14u 0 14.0005u {vdd})
-vc1      c1_s      0  dc 0 pulse(0 {vdd} 5n   0.3n 0.3n 113n {period})
+vaz      az_s      0  dc {vdd} pwl(0 {vdd} 11.125u {vdd} 11.1255u 0)
+vsin     sin_s     0  dc {vdd} pwl(0 {vdd} 12.875u {vdd} 12.8755u 0)
+vrst     rst_s     0  dc {vdd} pwl(0 {vdd} 13u {vdd} 13.0005u 0 14u 0 14.0005u {vdd})
+vc1      c1_s      0  dc {vdd} pulse({vdd} 0 118n 0.3n 0.3n 136.4n {period})
 vc2      c2_s      0  dc 0 pulse(0 {vdd} 131n 0.3n 0.3n 112n {period})
 vp1      p1_s      0  dc 0 pulse(0 {vdd} 13.005u 0.3n 0.3n 113n {period} 4)
 vp1d     p1d_s     0  dc 0 pulse(0 {vdd} 13.005u 0.3n 0.3n 115n {period} 4)
@@ -55,20 +56,18 @@ xcmp     intp intn p1 cq cqb vdd 0  comparator
 xdac     q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd 0  fbdac
 
 * ---------------------------------------------------------------- holding paths
-* Open during the transient. For the operating point of a state, .control
-* closes the paths of the nodes that float in it (1 mOhm), and each such node
-* is tied through an inductor to its settled offset from the node that drives
-* it, so the dc loops stay closed. The inductors are 10 TH for .op and .ac,
-* which leaves a 1 pF node free above 1 Hz, and 1 GH in the transient, where
-* 10 TH stalls the time step. The sampling capacitors' plates, which float
-* outside the conversion, are tied to ground.
-vss      vss    0  0
+* Open during the transient (10 TOhm behind 1 nH). For the operating point of a
+* state, .control closes the paths of the nodes that float in it (1 mOhm behind
+* 10 TH), and each such node is tied to its settled offset from the node that
+* drives it, so the dc loops stay closed. 10 TH leaves a 1 pF node free above
+* 1 Hz. The sampling capacitors' plates, which float outside the conversion,
+* are tied to ground.
 bcm_cds  cds_cm 0  V = (v(cdsp) + v(cdsn)) / 2
 bcm_int  int_cm 0  V = (v(intp) + v(intn)) / 2
 .subckt hold node reference
 vhold reference a dc 0
-rhold a b 1e15
-lhold b node 1e9
+rhold a b 1e13
+lhold b node 1n
 .ends
 xh_csp   xcds.sump          cdsp    hold
 xh_csn   xcds.sumn          cdsn    hold

@@ -35,3 +35,4 @@ cload_d3    d3    0  20f
 cload_d2    d2    0  20f
 cload_d1    d1    0  20f
 cload_d0    d0    0  20f
+

@@ -11,8 +11,16 @@
 .include bench/cds_rig.spice
 .param vdd=1.8
 
+* The input source of .noise, which no figure uses.
+vnoise_in  noise_in  0  dc 0 ac 1
+rnoise_in  noise_in  0  1k
+
 .control
 set num_threads=1
+option method=gear
+* .noise takes its own operating point, which needs more iterations here
+* than the default limit.
+option itl1=1000 gminsteps=50
 
 * ---------------------------------------------------------------- holding paths
 set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn )
@@ -95,31 +103,27 @@ foreach state 1 2 3
 * 10 GHz, under a section line that the post-processing reads.
   if $state = 1
     echo "noise_section az"
-    noise v(cdsp,cdsn) vvcm dec 20 1 10g 1
+    noise v(cdsp,cdsn) vnoise_in dec 20 1 10g 1
     print all
-    destroy
   end
   if $state = 2
     echo "noise_section transfer"
-    noise v(cdsp,cdsn) vvcm dec 20 1 10g 1
+    noise v(cdsp,cdsn) vnoise_in dec 20 1 10g 1
     print all
-    destroy
     echo "noise_section line"
-    noise v(pix) vvcm dec 20 1 10g 1
+    noise v(pix) vnoise_in dec 20 1 10g 1
     print all
-    destroy
   end
   if $state = 3
     echo "noise_section integrator"
-    noise v(intp,intn) vvcm dec 20 1 10g 1
+    noise v(intp,intn) vnoise_in dec 20 1 10g 1
     print all
-    destroy
   end
   echo "noise_section end"
 
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    alter r.xh_{$holds[$k]}.rhold = 1e15
-    alter l.xh_{$holds[$k]}.lhold = 1e9
+    alter r.xh_{$holds[$k]}.rhold = 1e13
+    alter l.xh_{$holds[$k]}.lhold = 1n
   end
 end
 .endc

@@ -5,13 +5,27 @@
 .include design/column.spice
 .include bench/column_bench.spice
 .param vdd=1.8
-.param len1_level=1 len0_level=1 start_stop=2.3u start_after=0
+.param len1_level=1 len0_level=1
 
 * ---------------------------------------------------------------- signal
-* Zero input. A 16-cycle conversion reads the offset as exactly as a longer one,
-* because the count and u[N] together give the input of any conversion. The
-* row runs from the edge at 2.125 us to the end of done at 9.625 us.
+* Zero input. A 16-cycle conversion reads the offset as exactly as a longer
+* one, because the count and u[N] together give the input of any conversion.
+* The first row runs from the edge at 2.125 us to the end of done at 9.625 us.
 vlevel   level  0  0
+
+* ---------------------------------------------------------------- comparator probe
+* At zero input every decision is 0, so the comparator threshold is found in
+* the second row instead. From 12.5 us, before that row's first strobe, bench
+* switches tie the integrator outputs to a ramp from -16 to +16 mV around VCM,
+* which the comparator decides on at each strobe. The switches are open
+* (1e15 Ohm) through the first row.
+vprobe_ramp  probe_diff  0  pwl(0 -16m 12.8u -16m 16.7u 16m)
+bprobe_p     probe_p     0  V = 0.8 + v(probe_diff) / 2
+bprobe_n     probe_n     0  V = 0.8 - v(probe_diff) / 2
+vprobe_on    probe_on    0  pwl(0 0 12.5u 0 12.501u 1)
+sprobe_p     probe_p  xcol.intp  probe_on 0  probe
+sprobe_n     probe_n  xcol.intn  probe_on 0  probe
+.model probe sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 .save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done) v(xcol.q)
 + v(xcol.intp) v(xcol.intn) v(xcol.cdsp) v(xcol.cdsn)
@@ -22,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-tran 10n 9.7u
+tran 10n 17.2u
 let az = v(xcol.az)
 let sin = v(xcol.sin)
 let p1 = v(xcol.p1)

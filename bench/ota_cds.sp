@@ -13,6 +13,7 @@
 
 .control
 set num_threads=1
+option method=gear
 set wr_singlescale
 set wr_vecnames
 
@@ -155,8 +156,8 @@ foreach level 1 2 3
     destroy $ac1 $ac2 $ac3 $ac4
 
     foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-      alter r.xh_{$holds[$k]}.rhold = 1e15
-      alter l.xh_{$holds[$k]}.lhold = 1e9
+      alter r.xh_{$holds[$k]}.rhold = 1e13
+      alter l.xh_{$holds[$k]}.lhold = 1n
     end
   end
   destroy $tranplot

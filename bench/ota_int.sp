@@ -23,8 +23,8 @@ cinp    vinp 0 4p
 cinn    vinn 0 4p
 
 * ---------------------------------------------------------------- controls
-* Each phase source has a dc level that .control sets for the operating point
-* of the phase under test; the pulse runs the transient before it.
+* Each phase source's dc level equals its level at the start of the transient,
+* and .control sets it for the operating point of the phase under test.
 .subckt phase in out outb vdd
 xa in   0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 xb outb 0 0 vdd vdd out  sky130_fd_sc_hd__inv_2
@@ -33,9 +33,9 @@ vp1   p1s  0 dc 0 pulse(0 {vdd} 5n   0.3n 0.3n 113n 250n)
 vp1d  p1ds 0 dc 0 pulse(0 {vdd} 5n   0.3n 0.3n 115n 250n)
 vp2   p2s  0 dc 0 pulse(0 {vdd} 131n 0.3n 0.3n 112n 250n)
 vp2d  p2ds 0 dc 0 pulse(0 {vdd} 131n 0.3n 0.3n 114n 250n)
-vc1   c1s  0 dc 0 pulse(0 {vdd} 5n   0.3n 0.3n 113n 250n)
+vc1   c1s  0 dc {vdd} pulse({vdd} 0 118n 0.3n 0.3n 136.4n 250n)
 vc2   c2s  0 dc 0 pulse(0 {vdd} 131n 0.3n 0.3n 112n 250n)
-vrst  rsts 0 dc 0 pwl(0 {vdd} 10.25u {vdd} 10.2503u 0)
+vrst  rsts 0 dc {vdd} pwl(0 {vdd} 10.25u {vdd} 10.2503u 0)
 vq    qs   0 dc 0
 vhalf halfs 0 dc 0
 xp1   p1s   p1   p1b   vdd phase
@@ -55,21 +55,20 @@ xcmp  intp intn p1 cq cqb vdd 0 comparator
 xdac  q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd 0 fbdac
 
 * ---------------------------------------------------------------- holding paths
-* Open during the transient. For the operating point each floating node is
-* tied through an inductor to its settled offset from the node that drives it,
-* so the dc loops stay closed. The inductor is 10 TH for .ac, which leaves a
-* 1 pF node free above 1 Hz, and 1 GH in the transient, where 10 TH stalls
-* the time step.
+* Open during the transient (10 TOhm behind 1 nH). For the operating point
+* each floating node is tied through 1 mOhm and 10 TH to its settled offset
+* from the node that drives it, so the dc loops stay closed. 10 TH leaves a
+* 1 pF node free above 1 Hz.
 bhold_cm  out_cm 0  V = (v(intp) + v(intn)) / 2
 vhold_sp  intp      hold_sp  dc 0
 vhold_sn  intn      hold_sn  dc 0
 vhold_cm  out_cm    hold_cm  dc 0
-rhold_sp  hold_sp   hold_sp1 1e15
-rhold_sn  hold_sn   hold_sn1 1e15
-rhold_cm  hold_cm   hold_cm1 1e15
-lhold_sp  hold_sp1  xint.sum_p 1e9
-lhold_sn  hold_sn1  xint.sum_n 1e9
-lhold_cm  hold_cm1  xint.x1.cmfb 1e9
+rhold_sp  hold_sp   hold_sp1 1e13
+rhold_sn  hold_sn   hold_sn1 1e13
+rhold_cm  hold_cm   hold_cm1 1e13
+lhold_sp  hold_sp1  xint.sum_p 1n
+lhold_sn  hold_sn1  xint.sum_n 1n
+lhold_cm  hold_cm1  xint.x1.cmfb 1n
 
 * ---------------------------------------------------------------- injections
 iinj_sp  0 xint.sum_p   dc 0 ac 0
@@ -192,12 +191,12 @@ foreach run 1 2
     wrdata loop_{$name}.txt s1 o1 s2 o2 s3 o3 s4 o4
 
     destroy $ac1 $ac2 $ac3 $ac4
-    alter rhold_sp = 1e15
-    alter rhold_sn = 1e15
-    alter rhold_cm = 1e15
-    alter lhold_sp = 1e9
-    alter lhold_sn = 1e9
-    alter lhold_cm = 1e9
+    alter rhold_sp = 1e13
+    alter rhold_sn = 1e13
+    alter rhold_cm = 1e13
+    alter lhold_sp = 1n
+    alter lhold_sn = 1n
+    alter lhold_cm = 1n
   end
   destroy $tranplot
 end

@@ -1,12 +1,11 @@
 * ---------------------------------------------------------------- pixel.spice
 * Four-transistor pixel and column line bench model
 
-* Rows start at multiples of row. signal1 to signal3 are the line steps of the
-* first three rows as fractions of the 0.5 V full scale, and later rows repeat
-* signal3. noise is the rms reset level of the floating diffusion (kT/C of
-* 32 fF at 27 C), drawn once per row. scale is the charge per volt of line
-* step, set at tt.
-.subckt pixel pix rowrst rowtx vdd vss signal1=0.5 signal2=0.5 signal3=0.5
+* v(level) is the line step of the row being read as a fraction of the 0.5 V
+* full scale, taken while rowtx is high. noise is the rms reset level of the
+* floating diffusion (kT/C of 32 fF at 27 C), drawn anew at intervals of row.
+* scale is the charge per volt of line step, set at tt.
+.subckt pixel pix rowrst rowtx level vdd vss
 + noise=0.36m row=20u boost=1 cline=2p cfd=31f scale=37.8f
 
 * ---------------------------------------------------------------- row driver
@@ -17,22 +16,25 @@ Bselect rs      vss  V = v(vdd,vss) + boost
 
 * ---------------------------------------------------------------- reset
 * The reset level carries its kT/C noise as a seeded draw on the reset drain,
-* held for one row. The gate overlap of the real reset device gives the
+* held between draws. The gate overlap of the real reset device gives the
 * feedthrough when rg falls. The diffusion is 32 fF with the transfer
 * capacitor, so that its feedthrough of about 10 mV has settled on the 6 pF
 * line (with Cin) in the cycle and a half before az opens.
-Vnoise  rd      vdd  dc 0 trrandom(2 {row} 0 {noise} 0)
+Vnoise  draw    vdd  dc 0 trrandom(2 {row} 0 {noise} 0)
+* The draw reaches the reset drain through 10 ns of RC, because its steps
+* would stall the time step.
+Rdraw   draw    rd   10k
+Cdraw   rd      vdd  1p
 Xreset  rd      rg   fd  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cfd     fd      vss  {cfd}
 
 * ---------------------------------------------------------------- charge transfer
-* xfer moves to the row's light level with a 50 ns time constant while rowtx
-* is high, holds while both controls are low and returns to 0 during reset.
+* xfer moves to v(level) with a 50 ns time constant while rowtx is high,
+* holds while both controls are low and returns to 0 during reset.
 * The diffusion loses the signal charge through a 1 fF coupling capacitor, so
 * the charge is exact and does not depend on the time step.
-Blight  light   vss  V = time < row ? signal1 : (time < 2 * row ? signal2 : signal3)
-Bxfer   vss     xfer I = 20u * (v(rowtx,vss) / max(v(vdd,vss), 0.5) * (v(light) - v(xfer))
+Bxfer   vss     xfer I = 20u * (v(rowtx,vss) / max(v(vdd,vss), 0.5) * (v(level,vss) - v(xfer))
 +                          - v(rowrst,vss) / max(v(vdd,vss), 0.5) * v(xfer))
 Cxfer   xfer    vss  1p
 Rxfer   xfer    vss  1T

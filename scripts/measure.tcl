@@ -187,9 +187,10 @@ proc measure::smallest {values} {
 # ---------------------------------------------------------------- conversions
 # Each rising edge of done closes one conversion. Its CDS samples are the last
 # falling edges of az and sin before it, and its count is read halfway through
-# the done pulse.
+# the done pulse. The line is read lead seconds before each sampling edge,
+# because the switch gates kick it as they move.
 
-proc measure::conversions {table cycles full_scale threshold} {
+proc measure::conversions {table cycles full_scale threshold {lead 2e-9}} {
     set time [column $table time]
     set done_rise [crossings $time [column $table done] $threshold rise]
     set done_fall [crossings $time [column $table done] $threshold fall]
@@ -221,8 +222,8 @@ proc measure::conversions {table cycles full_scale threshold} {
         if {$sin_time < $az_time} {
             error "sin fell before az in the conversion that ended at $rise"
         }
-        set reset_level [value_at $time $pix $az_time]
-        set signal_level [value_at $time $pix $sin_time]
+        set reset_level [value_at $time $pix [expr {$az_time - $lead}]]
+        set signal_level [value_at $time $pix [expr {$sin_time - $lead}]]
         set ideal [expr {$cycles * ($reset_level - $signal_level) / $full_scale}]
         lappend results [dict create count $count ideal $ideal error [expr {$count - $ideal}] \
             reset_level $reset_level signal_level $signal_level az_time $az_time sin_time $sin_time done_time $rise]

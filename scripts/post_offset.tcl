@@ -26,14 +26,15 @@ if {[catch {
     set table [measure::read_table $path $needed]
     set time [measure::column $table time]
     set results [measure::conversions $table $cycles $full_scale $threshold]
-    if {[llength $results] != 1} {
-        error "$path holds [llength $results] conversions, not 1"
+    if {[llength $results] != 2} {
+        error "$path holds [llength $results] conversions, not 2"
     }
-    set conversion [lindex $results 0]
+
+    # ---------------------------------------------------------------- offset
+    # u[N] is read in the first half of the done cycle, where the integrator holds.
+    lassign $results conversion probed
     set done_time [dict get $conversion done_time]
     set input [expr {[dict get $conversion reset_level] - [dict get $conversion signal_level]}]
-
-    # u[N] is read in the first half of the done cycle, where the integrator holds.
     set read_time [expr {$done_time + $quarter_period}]
     set final_state [expr {[measure::value_at $time [measure::column $table intp] $read_time] \
         - [measure::value_at $time [measure::column $table intn] $read_time]}]
@@ -41,21 +42,26 @@ if {[catch {
         - [measure::value_at $time [measure::column $table cdsn] $read_time]}]
     set equivalent [measure::input_offset [dict get $conversion count] $final_state $cycles $full_scale $capacitor_ratio]
 
-    # Each counted decision was taken on the state just before its p1 edge and
-    # is read just before the falling clock edge that counts it.
-    set strobes [measure::crossings $time [measure::column $table p1] $threshold rise]
+    # ---------------------------------------------------------------- comparator
+    # In the second row each counted decision is taken on the probed state just
+    # before its p1 edge, and read just before the falling clock edge that counts it.
+    set strobes {}
+    foreach strobe [measure::crossings $time [measure::column $table p1] $threshold rise] {
+        if {$strobe > $done_time && $strobe < [dict get $probed done_time]} {
+            lappend strobes $strobe
+        }
+    }
+    set strobes [lrange $strobes 1 end]
+    if {[llength $strobes] != $cycles} {
+        error "found [llength $strobes] counted decisions in the probed row, not $cycles"
+    }
     set states {}
     set decisions {}
-    foreach strobe [lrange $strobes 1 end] {
-        if {$strobe > $done_time} {
-            break
-        }
-        lappend states [expr {[measure::value_at $time [measure::column $table intp] [expr {$strobe - 1e-9}]] \
-            - [measure::value_at $time [measure::column $table intn] [expr {$strobe - 1e-9}]]}]
+    foreach strobe $strobes {
+        set before [expr {$strobe - 1e-9}]
+        lappend states [expr {[measure::value_at $time [measure::column $table intp] $before] \
+            - [measure::value_at $time [measure::column $table intn] $before]}]
         lappend decisions [expr {[measure::value_at $time [measure::column $table q] [expr {$strobe + 100e-9}]] > $threshold}]
-    }
-    if {[llength $states] != $cycles} {
-        error "found [llength $states] counted decisions, not $cycles"
     }
     lassign [measure::threshold_bracket $states $decisions] low high
 } message]} {

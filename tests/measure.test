@@ -128,6 +128,17 @@ test conversion-levels {the reset level comes from az and the signal level from 
     list [format %.3f [dict get $result reset_level]] [format %.3f [dict get $result signal_level]]
 } -result {1.100 0.850}
 
+test conversion-kick {the line is read before the sampling edge kicks it} -body {
+    set table [conversion_table 32]
+    set pix [dict get $table pix]
+    for {set step 199} {$step <= 202} {incr step} {
+        lset pix $step 1.11
+    }
+    dict set table pix $pix
+    set result [lindex [measure::conversions $table 64 0.5 0.9] 0]
+    format %.3f [dict get $result reset_level]
+} -result 1.100
+
 test conversion-swapped {sin opening before az fails} -body {
     measure::conversions [conversion_table 32 600 200] 64 0.5 0.9
 } -returnCodes error -match glob -result {sin fell before az*}

@@ -9,8 +9,8 @@
 .param vdd=1.8
 
 * ---------------------------------------------------------------- timing
-* Row k starts at t0 + k*trow. The pixel changes its level and its noise draw
-* at multiples of trow, which fall in the holds.
+* Row k starts at t0 + k*trow. The light level steps a microsecond before the
+* next row, and the noise draws change at multiples of trow, both in holds.
 .param tclk  = 250n
 .param t0    = 8u
 .param trow  = 20u
@@ -26,7 +26,9 @@ iref    ibias_src 0       1u
 rref    ibias    ibias_src 10k
 
 * ---------------------------------------------------------------- pixel, line and bias
-xpixel  pix rowrst rowtx vdd 0  pixel signal1=0.05 signal2=0.5 signal3=0.95 row={trow}
+vlevel  level    0  pwl(0 0.05 {t0+trow-1u} 0.05 {t0+trow-1u+edge} 0.5
++                         {t0+2*trow-1u} 0.5 {t0+2*trow-1u+edge} 0.95)
+xpixel  pix rowrst rowtx level vdd 0  pixel row={trow}
 xload   pix vbl 0                csload
 xbias   ibias vbl vbn vbp vcn vcp vdd 0  bias
 
@@ -104,7 +106,9 @@ bbusy   busy  0 V = 0.25 * (1 + tanh((v(track) - 0.3m) / 10u))
 * 5, 50 and 95 % of full scale in rows 1, 2 and 3. The line is read where the
 * az and sin edges start, because the switch gates kick the line as soon as
 * they move. The output is read at the end of p1 in the first conversion
-* cycle and again 64 cycles later.
+* cycle and again 64 cycles later. settle counts from the rise of rowtx to
+* the last time the tracking error left 0.3 mV, and reads 1625 ns when the
+* error is still above 0.3 mV as sin opens.
 .meas tran vrst_05  find v(pix) at={t0+4.5*tclk}
 .meas tran vsig_05  find v(pix) at={t0+11.5*tclk}
 .meas tran outp_05  find v(outp) at={t0+12.5*tclk-3n}

@@ -1,0 +1,34 @@
+* convert.sp: one conversion of a given line step at the typical corner
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include bench/sources.spice
+.include bench/pixel.spice
+.include design/column.spice
+.include bench/column_bench.spice
+.param vdd=1.8
+.param input_mv=250 cycles=64
+.param len1_level={cycles < 100 ? 1 : 0} len0_level={(cycles == 256 || cycles == 16) ? 1 : 0}
+.param start_stop=2.3u start_after=0
+
+* ---------------------------------------------------------------- signal
+* The pixel takes any step, negative or beyond full scale, so the count's
+* clipping at 0 and 1023 can be seen. The row runs from the edge at 2.125 us
+* to the end of done, cycles + 14 clock cycles later.
+vlevel   level  0  {input_mv / 500}
+
+.save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
+
+.tran 10n {2.225u + (cycles + 14) * 250n}
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let az = v(xcol.az)
+let sin = v(xcol.sin)
+let p1 = v(xcol.p1)
+wrdata conv.txt pix az sin rowrst rowtx p1 done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+.endc
+.end

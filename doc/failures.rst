@@ -1,0 +1,120 @@
+========================
+akecds design failures
+========================
+
+Each failure met while the first cut was built is kept here with its cause and its fix, block by block.
+
+1. OTA and bias
+===============
+
+1.1 Mirror ratios off by up to 57 %
+   A narrow bias diode (W = 1, L = 8) fed wide and multi-finger OTA devices, and the SKY130 bins and
+   narrow-width effects differ even at equal finger width, so the tail drew 10 uA instead of 6.5. Every
+   mirrored device is now one unit device, repeated, or the same unit with mult.
+
+1.2 Sinks in triode
+   A single 0.42/4 diode for vcn left the sink drains at 70 mV and the outputs stuck at 0.6 V. vcn now comes
+   from a cascode replica diode stacked on a wide lvt diode, which puts the sink drains near 0.3 V.
+
+1.3 DC gain of 71.5 dB at tt
+   The narrow PMOS current-source units sat near the knee (Vsd 0.28 V against a vdsat of 0.22 V). They were
+   widened to 3/4 with nf = 2, the input length went to 2 um and the cascode biases were retuned.
+
+1.4 Integrator p1 phase margin of 64 degrees
+   The fold-node capacitance set it, and an L = 1.5 cascode cost 6 degrees. The cascode is L = 1 with W = 32,
+   and a 3 by 3 um MIM load sits on each output.
+
+1.5 Swing gain of 58.8 dB at ss_hot
+   The PMOS cascode was squeezed at 1.05 V of output. The cascode was widened, the NMOS units became 2/8 and
+   the vcp diode was retuned.
+
+1.6 Geometries with no usable model
+   nfet_01v8 0.42/20 fails the BSIM4 check at ss (negative Pclm), pfet_01v8 W = 4 nf = 2 L = 4 fails at tt
+   (negative Vsat) and nfet_01v8 L = 24 has no bin. These sizes are not used.
+
+1.7 Slow, rough start-up
+   vbp followed the supply ramp and its 0.5 uA pull-down needed about 7 us, so the OTA outputs sat at 0 V and
+   then overshot. vbp now has a 1 uA branch and no decoupling capacitor.
+
+2. Comparator, clock generator and feedback switches
+====================================================
+
+2.1 Leaky delay cell
+   sky130_fd_sc_hd__dlygate4sd3_1 draws 0.4 uA per cell with its pfet off at ss and 85 C, from its
+   pfet_01v8_hvt W = 0.42 L = 0.5 in the ss models. A chain of them put 5 uA of static current on ss_hot, so
+   the delay line uses the project's own stages.
+
+2.2 Long device on the rail side gave no delay
+   The long device's channel capacitance took the output charge at once, so doubling L changed nothing. The
+   long device was moved to the output side, which gives 4.9 ns for 0.4 uA.
+
+2.3 Non-overlap of 1.8 ns at ff_hot
+   More delay was added, and one delay line now serves both phases in place of a cross-coupled NOR pair, which
+   also halved the delay energy.
+
+2.4 Slow p1 edge
+   An inv_4 on the 70 fF of p1 gave a 0.53 ns edge at ss_cold. p1 has a six-finger driver.
+
+2.5 Comparator memory offset
+   With the NAND SR latch driven straight from the latch nodes, the NAND input load depended on the last
+   decision, which gave about 4 mV of offset towards it. An inverter pair on each side removed it.
+
+2.6 Standard-Vt switches too resistive
+   Standard transmission gates reach 73 to 190 kOhm near 0.8 to 0.95 V at ss_cold and 1.62 V. The feedback
+   switches and the CDS switches use lvt devices, which stay under 11 kOhm.
+
+3. CDS amplifier and pixel model
+================================
+
+3.1 Parent netlist copied its child
+   xschem wrote the ota subcircuit into cds_amp.spice, and the instance attribute spice_sym_def does not stop
+   it in xschem 3.4.5. The xschemrc now sets xschem_libs for the project's symbols, so each cell is netlisted
+   on its own.
+
+3.2 Line started at 0 V
+   The pixel's floating diffusion floats at the operating point, so the first row began from nothing. Benches
+   start with rowrst, az and sin high.
+
+3.3 Charge transfer depended on the time step
+   A ddt() current source gave line steps about 10 % off. The signal charge now goes through a 1 fF capacitor
+   driven by a behavioural source.
+
+3.4 Line still moving when az opened
+   A large follower on a 4 fF diffusion bootstrapped the diffusion to the line, and the OTA took the Cin current
+   as an input error, about 1.5 mV. The follower is smaller and the diffusion 32 fF, which leaves 2 mV/us.
+
+3.5 Readout kicked the line it was reading
+   Reading pix at the 50 % crossing of az and sin caught the switch gates' kick on the line (0.5 to 1 mV). pix
+   is read where each control edge starts.
+
+3.6 Minimum switches too slow
+   They lagged Cin by 30 ns. The CDS switches were upsized, and the injection before the dummies stays under
+   1 mV.
+
+4. Column and benches
+=====================
+
+4.1 Counts wrong and the conversion one cycle short
+   The adc_bridge into the logic had two thresholds, so an edge passed through an unknown level, and to
+   Verilog a 1-x-0 edge is two negedges. A 16-cycle conversion counted 13 for 7 and ended a cycle early. The
+   bridge has one threshold.
+
+4.2 12 s of CPU a clock cycle
+   The column had 610 transistors, of which 128 were repeated OTA units and about 100 were the fingers of
+   standard-cell drivers, and ngspice spent 80 % of its time in device evaluation. The OTA units became one
+   device with mult each, the clock drivers own multi-finger inverters with the kit cells' sizes, the purely
+   digital ports lost their buffers, and the column benches run with KLU and trapezoidal integration. The
+   column then took 3.2 s a cycle at tt.
+
+4.3 Common-mode loop gain of the wrong sign at 10 Hz
+   The 1 GH holding inductor is 63 GOhm at 10 Hz, no more than the CMFB node's capacitors, so at the lowest
+   frequencies the holding path closed a loop of its own. The inductors are 10 TH for .op and .ac.
+
+4.4 Phase margin about 30 degrees low
+   The product of the OTA gain over its input nets and the feedback factor keeps the feedthrough of the 1 to
+   4 pF feedback capacitors, whose zero lies near the crossover. The benches take the return ratio of the
+   two-node admittance matrix that the same two injections give, which holds the feedthrough in the passive
+   part of the loop.
+
+4.5 Measured integrator bench four times slower than needed
+   A 0.2 ns maximum step gave the same step gain within 3e-4 as a 2 ns step, in a quarter of the time.
