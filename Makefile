@@ -40,7 +40,11 @@ $(COSIM): $(RTL)
 
 # ---------------------------------------------------------------- tests
 
-test: all unit logic signoff pending
+# The pending list is printed whether or not the sign-off passes, and the
+# sign-off's status is kept.
+test: all unit logic
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	tclsh tests/all.tcl

@@ -57,11 +57,12 @@ xdac     q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd 0  fbdac
 
 * ---------------------------------------------------------------- holding paths
 * Open during the transient (10 TOhm behind 1 nH). For the operating point of a
-* state, .control closes the paths of the nodes that float in it (1 mOhm behind
-* 10 TH), and each such node is tied to its settled offset from the node that
-* drives it, so the dc loops stay closed. 10 TH leaves a 1 pF node free above
-* 1 Hz. The sampling capacitors' plates, which float outside the conversion,
-* are tied to ground.
+* state, .control closes them all (1 mOhm behind 10 TH), and each node is tied
+* to its settled offset from the node that drives it, so the dc loops stay
+* closed. A path on a node that is driven in that state only repeats its
+* settled level. 10 TH leaves a 1 pF node free above 1 Hz. The plates of the
+* sampling capacitors, the floating diffusion and the comparator's latch,
+* which float or could rest in either state, are tied to ground.
 bcm_cds  cds_cm 0  V = (v(cdsp) + v(cdsn)) / 2
 bcm_int  int_cm 0  V = (v(intp) + v(intn)) / 2
 .subckt hold node reference
@@ -72,19 +73,22 @@ lhold b node 1n
 xh_csp   xcds.sump          cdsp    hold
 xh_csn   xcds.sumn          cdsn    hold
 xh_ccm   xcds.x_ota.cmfb    cds_cm  hold
-xh_cap   xcds.ap            vss     hold
-xh_can   xcds.an            vss     hold
+xh_cap   xcds.ap            0       hold
+xh_can   xcds.an            0       hold
 xh_isp   xint.sum_p         intp    hold
 xh_isn   xint.sum_n         intn    hold
 xh_icm   xint.x1.cmfb       int_cm  hold
-xh_lap   xint.la_p          vss       hold
-xh_rap   xint.ra_p          vss       hold
-xh_lbp   xint.lb_p          vss       hold
-xh_rbp   xint.rb_p          vss       hold
-xh_lan   xint.la_n          vss       hold
-xh_ran   xint.ra_n          vss       hold
-xh_lbn   xint.lb_n          vss       hold
-xh_rbn   xint.rb_n          vss       hold
+xh_lap   xint.la_p          0         hold
+xh_rap   xint.ra_p          0         hold
+xh_lbp   xint.lb_p          0         hold
+xh_rbp   xint.rb_p          0         hold
+xh_lan   xint.la_n          0         hold
+xh_ran   xint.ra_n          0         hold
+xh_lbn   xint.lb_n          0         hold
+xh_rbn   xint.rb_n          0         hold
+xh_fd    xpixel.fd          0         hold
+xh_cq    cq                 0         hold
+xh_cqb   cqb                0         hold
 
 * ---------------------------------------------------------------- injections
 iinj_sp  0  xcds.sump        dc 0 ac 0

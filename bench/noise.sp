@@ -18,24 +18,18 @@ rnoise_in  noise_in  0  1k
 .control
 set num_threads=1
 option method=gear
-* .noise takes its own operating point, which needs more iterations here
-* than the default limit.
-option itl1=1000 gminsteps=50
 
 * ---------------------------------------------------------------- holding paths
-set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn )
-set nodes = ( xcds.sump xcds.sumn xcds.x_ota.cmfb xcds.ap xcds.an xint.sum_p xint.sum_n xint.x1.cmfb xint.la_p xint.ra_p xint.lb_p xint.rb_p xint.la_n xint.ra_n xint.lb_n xint.rb_n )
-set refs  = ( cdsp cdsn cds_cm vss vss intp intn int_cm vss vss vss vss vss vss vss vss )
-set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 )
+set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn fd cq cqb )
+set nodes = ( xcds.sump xcds.sumn xcds.x_ota.cmfb xcds.ap xcds.an xint.sum_p xint.sum_n xint.x1.cmfb xint.la_p xint.ra_p xint.lb_p xint.rb_p xint.la_n xint.ra_n xint.lb_n xint.rb_n xpixel.fd cq cqb )
+set refs  = ( cdsp cdsn cds_cm 0 0 intp intn int_cm 0 0 0 0 0 0 0 0 0 0 0 )
+set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 1 1 1 )
 
 * ---------------------------------------------------------------- states
 * autozero for the OTA noise frozen at az release, transfer for that frozen at
 * sin release and for the line, and integrator p2 for the integrator.
 set states = ( az transfer hold_free )
 set times  = ( 11.1u 12.85u 13.725u )
-set hold_az        = ( 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1 )
-set hold_transfer  = ( 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 )
-set hold_hold_free = ( 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 )
 
 tran 10n 14u
 set tranplot = $curplot
@@ -45,7 +39,7 @@ foreach state 1 2 3
   set name = $states[$state]
   set at = $times[$state]
   let supply = v(vdd)[length(v(vdd)) - 1]
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     if $fixed[$k] = 1
       let offset = - v({$nodes[$k]})
     else
@@ -73,25 +67,20 @@ foreach state 1 2 3
     alter vsin dc = $&supply
     alter vrst dc = $&supply
     alter vc1 dc = $&supply
-    set flags = ( $hold_az )
   end
   if $state = 2
     alter vsin dc = $&supply
     alter vrst dc = $&supply
     alter vc1 dc = $&supply
-    set flags = ( $hold_transfer )
   end
   if $state = 3
     alter vc2 dc = $&supply
     alter vp2 dc = $&supply
     alter vp2d dc = $&supply
-    set flags = ( $hold_hold_free )
   end
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     alter l.xh_{$holds[$k]}.lhold = 1e13
-    if $flags[$k] = 1
-      alter r.xh_{$holds[$k]}.rhold = 1m
-    end
+    alter r.xh_{$holds[$k]}.rhold = 1m
   end
 
   op
@@ -99,16 +88,17 @@ foreach state 1 2 3
   echo "state {$name}"
   echo "op_cm_error_mv = $&op_cm_error"
 
-* Each .noise prints every device's integrated output noise, from 1 Hz to
-* 10 GHz, under a section line that the post-processing reads.
+* Each .noise prints every device's integrated noise, from 1 Hz to 10 GHz, under
+* a section line that the post-processing reads. The CDS states are read at the
+* summing nodes, whose level Cf and Cin keep when az and sin open.
   if $state = 1
     echo "noise_section az"
-    noise v(cdsp,cdsn) vnoise_in dec 20 1 10g 1
+    noise v(xcds.sump,xcds.sumn) vnoise_in dec 20 1 10g 1
     print all
   end
   if $state = 2
     echo "noise_section transfer"
-    noise v(cdsp,cdsn) vnoise_in dec 20 1 10g 1
+    noise v(xcds.sump,xcds.sumn) vnoise_in dec 20 1 10g 1
     print all
     echo "noise_section line"
     noise v(pix) vnoise_in dec 20 1 10g 1
@@ -121,7 +111,7 @@ foreach state 1 2 3
   end
   echo "noise_section end"
 
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     alter r.xh_{$holds[$k]}.rhold = 1e13
     alter l.xh_{$holds[$k]}.lhold = 1n
   end

@@ -1,4 +1,4 @@
-* ota_cds.sp: CDS amplifier OTA gain, loop margins and hold droop
+* ota_cds.sp: CDS amplifier OTA gain, loop margins and hold leakage
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench/sources.spice
 .include bench/pixel.spice
@@ -10,29 +10,25 @@
 .include design/bias.spice
 .include bench/cds_rig.spice
 .param vdd=1.8
+* The options stay in the netlist, as reset drops those set in .control.
+.option method=gear
 
 .control
 set num_threads=1
-option method=gear
 set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- holding paths
-set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn )
-set nodes = ( xcds.sump xcds.sumn xcds.x_ota.cmfb xcds.ap xcds.an xint.sum_p xint.sum_n xint.x1.cmfb xint.la_p xint.ra_p xint.lb_p xint.rb_p xint.la_n xint.ra_n xint.lb_n xint.rb_n )
-set refs  = ( cdsp cdsn cds_cm vss vss intp intn int_cm vss vss vss vss vss vss vss vss )
-set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 )
+set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn fd cq cqb )
+set nodes = ( xcds.sump xcds.sumn xcds.x_ota.cmfb xcds.ap xcds.an xint.sum_p xint.sum_n xint.x1.cmfb xint.la_p xint.ra_p xint.lb_p xint.rb_p xint.la_n xint.ra_n xint.lb_n xint.rb_n xpixel.fd cq cqb )
+set refs  = ( cdsp cdsn cds_cm 0 0 intp intn int_cm 0 0 0 0 0 0 0 0 0 0 0 )
+set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 1 1 1 )
 
 * ---------------------------------------------------------------- states
 * autozero, transfer, and hold with the integrator sampling (p1) and not (p2),
-* each read 100 ns into its clock phase. A 1 in a state's hold list closes
-* the holding path of that node.
+* each read 100 ns into its clock phase.
 set states = ( az transfer hold_cs hold_free )
 set times  = ( 11.1u 12.85u 13.6u 13.725u )
-set hold_az        = ( 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1 )
-set hold_transfer  = ( 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 )
-set hold_hold_cs   = ( 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 )
-set hold_hold_free = ( 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 )
 set levels = ( 0 0.5 1 )
 set level_names = ( zero half full )
 
@@ -41,9 +37,6 @@ foreach level 1 2 3
   reset
   tran 10n 30u
   set tranplot = $curplot
-  let droop = v(cdsp) - v(cdsn)
-  let clock = v(c1)
-  wrdata droop_{$level_names[$level]}.txt droop clock
 
   foreach state 1 2 3 4
     setplot $tranplot
@@ -51,8 +44,8 @@ foreach level 1 2 3
     set at = $times[$state]
     let supply = v(vdd)[length(v(vdd)) - 1]
 
-* settled offsets of every floating node from the node that drives it
-    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+* settled offsets of every held node from the node that drives it
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
       if $fixed[$k] = 1
         let offset = - v({$nodes[$k]})
       else
@@ -81,31 +74,25 @@ foreach level 1 2 3
       alter vsin dc = $&supply
       alter vrst dc = $&supply
       alter vc1 dc = $&supply
-      set flags = ( $hold_az )
     end
     if $state = 2
       alter vsin dc = $&supply
       alter vrst dc = $&supply
       alter vc1 dc = $&supply
-      set flags = ( $hold_transfer )
     end
     if $state = 3
       alter vc1 dc = $&supply
       alter vp1 dc = $&supply
       alter vp1d dc = $&supply
-      set flags = ( $hold_hold_cs )
     end
     if $state = 4
       alter vc2 dc = $&supply
       alter vp2 dc = $&supply
       alter vp2d dc = $&supply
-      set flags = ( $hold_hold_free )
     end
-    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
       alter l.xh_{$holds[$k]}.lhold = 1e13
-      if $flags[$k] = 1
-        alter r.xh_{$holds[$k]}.rhold = 1m
-      end
+      alter r.xh_{$holds[$k]}.rhold = 1m
     end
 
     op
@@ -114,6 +101,29 @@ foreach level 1 2 3
     echo "state {$name}"
     echo "op_cm_error_mv = $&op_cm_error"
     echo "op_out_mv = $&op_out"
+
+* dc leakage out of the summing nodes and input plates, which their holding
+* paths supply in the hold states. Through 1 mOhm a current is resolved only
+* to about 0.1 pA, the rounding of a node voltage over the path, so these four
+* paths are 1 kOhm for this operating point, which moves their nodes by less
+* than a microvolt. The currents include ngspice's gmin of 1 pS across every
+* junction, about 1 pA at an input plate; a second operating point at another
+* gmin, to take it out, did not converge in every state.
+    if $state ge 3
+      foreach k 1 2 4 5
+        alter r.xh_{$holds[$k]}.rhold = 1k
+      end
+      op
+      let isp = i(v.xh_csp.vhold)
+      let isn = i(v.xh_csn.vhold)
+      let iap = i(v.xh_cap.vhold)
+      let ian = i(v.xh_can.vhold)
+      echo "isp $&isp isn $&isn iap $&iap ian $&ian" > leak_{$name}.txt
+      echo "leak {$name}: isp $&isp isn $&isn iap $&iap ian $&ian"
+      foreach k 1 2 4 5
+        alter r.xh_{$holds[$k]}.rhold = 1m
+      end
+    end
 
 * differential: current into the summing nodes, then into the outputs
     alter iinj_sp acmag = 1
@@ -155,7 +165,7 @@ foreach level 1 2 3
     wrdata loop_{$name}.txt s1 o1 s2 o2 s3 o3 s4 o4
     destroy $ac1 $ac2 $ac3 $ac4
 
-    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
       alter r.xh_{$holds[$k]}.rhold = 1e13
       alter l.xh_{$holds[$k]}.lhold = 1n
     end

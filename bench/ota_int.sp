@@ -81,7 +81,6 @@ iinj_cm  0 xint.x1.cmfb dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
-option method=gear
 
 * ---------------------------------------------------------------- states
 * run 1 holds u near 0; run 2 integrates x_step twice to reach about 0.25 V.

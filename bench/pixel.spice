@@ -4,9 +4,10 @@
 * v(level) is the line step of the row being read as a fraction of the 0.5 V
 * full scale, taken while rowtx is high. noise is the rms reset level of the
 * floating diffusion (kT/C of 32 fF at 27 C), drawn anew at intervals of row.
-* scale is the charge per volt of line step, set at tt.
+* The default draws once a run, because a step of the draw in mid-run can
+* stall the time step. scale is the charge per volt of line step, set at tt.
 .subckt pixel pix rowrst rowtx level vdd vss
-+ noise=0.36m row=20u boost=1 cline=2p cfd=31f scale=37.8f
++ noise=0.36m row=1 boost=1 cline=2p cfd=31f scale=37.8f
 
 * ---------------------------------------------------------------- row driver
 * Behavioural level shifter of the row driver. Reset and row-select gates sit
@@ -20,11 +21,7 @@ Bselect rs      vss  V = v(vdd,vss) + boost
 * feedthrough when rg falls. The diffusion is 32 fF with the transfer
 * capacitor, so that its feedthrough of about 10 mV has settled on the 6 pF
 * line (with Cin) in the cycle and a half before az opens.
-Vnoise  draw    vdd  dc 0 trrandom(2 {row} 0 {noise} 0)
-* The draw reaches the reset drain through 10 ns of RC, because its steps
-* would stall the time step.
-Rdraw   draw    rd   10k
-Cdraw   rd      vdd  1p
+Vnoise  rd      vdd  dc 0 trrandom(2 {row} 0 {noise} 0)
 Xreset  rd      rg   fd  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cfd     fd      vss  {cfd}

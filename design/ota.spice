@@ -20,33 +20,33 @@ XM23 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=
 XM39 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=14 m=14
 XM53 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=4 m=4
++ mult=1 m=1
 XM57 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=4 m=4
-XM61 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=5 m=5
-XM66 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=5 m=5
-XC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-XC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-XC3 rpt rpb sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1
-XC4 rnt rnb sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1
++ mult=1 m=1
+XM61 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=8 m=8
+XM66 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=8 m=8
+XC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
+XC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
+XC3 rpt rpb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XC4 rnt rnb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XM71 rpt c1 vcm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0
 + sd=0 mult=1 m=1
 XM72 rpt c1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
-XM73 rpb c1 vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM74 rpb c1b vbn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
+XM73 rpb c1 cmref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
+XM74 rpb c1b cmref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
++ sa=0 sb=0 sd=0 mult=1 m=1
 XM75 rnt c1 vcm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0
 + sd=0 mult=1 m=1
 XM76 rnt c1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
-XM77 rnb c1 vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM78 rnb c1b vbn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
+XM77 rnb c1 cmref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
+XM78 rnb c1b cmref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
++ sa=0 sb=0 sd=0 mult=1 m=1
 XM79 rpt c2 outp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
 XM80 rpt c2b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
@@ -63,9 +63,19 @@ XM85 rnb c2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 + sb=0 sd=0 mult=1 m=1
 XM86 rnb c2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-XC8 outp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-XC9 outn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 C5 outp vss 5f m=1
 C6 outn vss 5f m=1
 C7 cmfb vss 3f m=1
+XM87 cmref_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0
++ sd=0 mult=2 m=2
+XM88 cmref vcp cmref_fold vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM89 cmref vcn cmref_sink vss sky130_fd_pr__nfet_01v8 L=1 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0
++ sb=0 sd=0 mult=1 m=1
+XM90 cmref_sink vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM91 cmref_sink cmref vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0
++ sd=0 mult=1 m=1
+XC10 cmref vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+C11 cmref vss 3f m=1
 .ends

@@ -36,6 +36,22 @@ Each failure met while the first cut was built is kept here with its cause and i
    vbp followed the supply ramp and its 0.5 uA pull-down needed about 7 us, so the OTA outputs sat at 0 V and
    then overshot. vbp now has a 1 uA branch and no decoupling capacitor.
 
+1.8 Output common mode up to 41 mV from VCM
+   The switched-capacitor CMFB sensed the outputs on 50 fF against about 1 pF of CMFB gate, so its loop gain
+   was low, and it refreshed its capacitors to vbn, which is not the gate level that balances the output
+   branch, so the common mode moved with the signal and the state. The CMFB gate is now 8 units of 1/4
+   (170 fF) on 170 fF sense capacitors refreshed by 55 fF, the fixed sinks carry 0.5 uA so that most of the
+   sink is under control, and the refresh level cmref comes from a copy of one output branch at an eighth of
+   its current with a CMFB unit as its diode. tb_ota then reads 0.5 mV of common-mode error and recovers
+   from a 51 mV common-mode kick in 69 ns. The 3 by 3 um output loads of 1.4 were removed; the integrator p1
+   phase margin is 72.6 degrees at tt without them.
+
+1.9 Bias settling in 10 us after the supply ramp
+   vbn rose only as fast as the external current charged the gates of every mirror, and the OTA outputs sat
+   at a rail meanwhile. A start-up branch, held on by a 400 fF MIM capacitor to vdd while the supply ramps,
+   drives 4 uA into vbn and pulls vbp and vcp down until vbn turns its own discharge device on. tb_bias now
+   settles in 1.4 us and the start-up bench in 9.9 us at tt.
+
 2. Comparator, clock generator and feedback switches
 ====================================================
 
@@ -118,3 +134,49 @@ Each failure met while the first cut was built is kept here with its cause and i
 
 4.5 Measured integrator bench four times slower than needed
    A 0.2 ns maximum step gave the same step gain within 3e-4 as a 2 ns step, in a quarter of the time.
+
+4.6 Conversion bench stopped at 40 us
+   The pixel's reset noise was a trrandom draw each 20 us, and its step at 40 us stalled the time step in the
+   middle of a conversion. The draw is made once a run, which is once a row in the offset bench.
+
+4.7 Operating points that failed in some states
+   The floating diffusion, the comparator's latch and nodes that float only in some states had no level, so
+   gmin stepping failed in some states and .noise, which takes its own operating point, failed in all. Every
+   holding path is closed in every state, and the diffusion and the latch have paths of their own.
+
+4.8 Time step stalled by the holding paths
+   A path of 1e15 Ohm behind 1 GH left a node between them with almost nothing on it. In the transient the
+   paths are 10 TOhm behind 1 nH, and 1 mOhm behind 10 TH for the operating point.
+
+4.9 OTA noise at autozero read as 488 uV
+   The noise was read at the CDS output, where the OTA's output node sits behind the az switch with little
+   capacitance and a wide noise bandwidth. The level that Cf keeps at az release is the summing node's, so the
+   noise is read there.
+
+4.10 No comparator threshold at zero input
+   With the integrator preset half a step below zero, a zero input gives no decision of 1, so the decisions
+   bound the comparator threshold on one side only. The offset bench runs a second row in which the integrator
+   outputs are probed with a ramp, and the threshold is bracketed there.
+
+4.11 Operating points 150 mV of common mode away, depending on the order of runs
+   The holding paths of the sampling plates, the floating diffusion and the comparator's latch were tied to a
+   net named vss that the rig never joined to ground. Their common level floated, and the operating point of
+   a state landed on the settled levels or about 150 mV of output common mode away, depending on the analysis
+   that ran before it. They are tied to ground.
+
+4.12 Integration method never set
+   ota_int and ota_cds set gear in .control, but the reset that follows each alterparam reads the circuit
+   again and drops options set there, so both ran with trapezoidal integration. ota_int keeps it and no
+   longer names gear; ota_cds sets its options in the netlist.
+
+4.13 Hold droop read from a transient
+   The droop of the held CDS output was first read as the slope of a 15 us transient, scaled to 256 us, and
+   gave -2.7 mV at full scale at tt. The same transient gave from -1.4 to -4.5 mV of slope with other
+   integration methods, tolerances and step limits, while no device at the summing nodes carried more than
+   1e-22 A at dc, so the slope was the integration's charge error. The droop is now taken from the dc
+   currents that the holding paths supply in the hold states. Through the 1 mOhm paths these were resolved
+   only to 0.1 pA, so the four paths that are read are 1 kOhm for that operating point. ngspice's gmin of
+   1 pS across each junction puts about 1 pA on each input plate and stays in the figure: a lower gmin for
+   the bench, and a second operating point at twice gmin to take it out, each left some hold states at some
+   corners with no operating point.
+

@@ -453,15 +453,21 @@ proc measure::loop_states {folder states limit_mv} {
     return $results
 }
 
-proc measure::print_loops {results} {
+# The gain figure leaves out the states in which the amplifier's inputs are
+# tied to its outputs, where the ratio is the feedback switch's and not the
+# amplifier's.
+proc measure::print_loops {results {gain_states {}}} {
     set states [dict keys $results]
+    if {![llength $gain_states]} {
+        set gain_states $states
+    }
     foreach state $states {
         figure gain_db_$state [dict get $results $state gain_db]
         figure pm_dm_deg_$state [dict get $results $state pm_dm]
         figure pm_cm_deg_$state [dict get $results $state pm_cm]
         figure unity_mhz_$state [expr {[dict get $results $state unity_dm] / 1e6}]
     }
-    figure gain_db [smallest [lmap state $states {dict get $results $state gain_db}]]
+    figure gain_db [smallest [lmap state $gain_states {dict get $results $state gain_db}]]
     figure pm_dm_deg [smallest [lmap state $states {dict get $results $state pm_dm}]]
     figure pm_cm_deg [smallest [lmap state $states {dict get $results $state pm_cm}]]
 }
@@ -484,6 +490,37 @@ proc measure::slope {times values} {
         error "all samples are at one time"
     }
     return [expr {$covariance / $variance}]
+}
+
+# ---------------------------------------------------------------- hold droop
+# A leak out of a summing node raises the output on its side at i/Cf, and a
+# leak out of an input plate does the same through Cin/Cf, less the share of
+# the plate's own parasitic capacitance. The leak file holds the currents that
+# the holding paths supply in a hold state, as "isp I isn I iap I ian I". The
+# result is the change of outp - outn over the hold.
+proc measure::hold_droop {path cf share hold} {
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    if {[llength $text] != 8} {
+        error "$path: expected isp, isn, iap and ian with their currents, read '$text'"
+    }
+    foreach {name value} $text {
+        if {$name ni {isp isn iap ian} || ![string is double -strict $value]} {
+            error "$path: unreadable entry '$name $value'"
+        }
+        set current($name) $value
+    }
+    foreach name {isp isn iap ian} {
+        if {![info exists current($name)]} {
+            error "$path: no $name"
+        }
+    }
+    if {$cf <= 0 || $share < 0 || $share > 1} {
+        error "Cf must be positive and the plate share within 0 to 1"
+    }
+    set differential [expr {($current(isp) + $share * $current(iap)) - ($current(isn) + $share * $current(ian))}]
+    return [expr {$differential * $hold / $cf}]
 }
 
 # ---------------------------------------------------------------- noise

@@ -16,28 +16,29 @@ foreach level $levels {
     }
 }
 
-# The held output is read 2 ns before each c1 edge from 15 us, a microsecond
-# after the integrator stops sampling, to the end of the run. Its slope is
-# scaled to the 256 us of a 1024-cycle conversion.
-set hold_from 15e-6
+# The droop of the held output over the 256 us of a 1024-cycle conversion comes
+# from the dc leakage that the holding paths supply in the two hold states; a
+# transient's slope over a few microseconds is no measure of picoamperes, as
+# its integration error is larger. Cf is four 22.4 um cap_mim_m3_1 units,
+# 4.01 pF, and an input plate carries about 80 fF besides Cin.
 set conversion_hold 256e-6
+set cf 4.01e-12
+set plate_share [expr {4.01 / (4.01 + 0.08)}]
 
 if {[catch {
     set results [measure::loop_states $folder $states 20.0]
     foreach level $levels {
-        set table [measure::read_table [file join $folder droop_$level.txt] {time droop clock}]
-        set time [measure::column $table time]
-        set edges [measure::crossings $time [measure::column $table clock] [expr {$env(SIGNOFF_VDD) / 2.0}] rise]
-        set samples [lmap edge $edges {expr {$edge > $hold_from ? $edge - 2e-9 : [continue]}}]
-        set values [lmap sample $samples {measure::value_at $time [measure::column $table droop] $sample}]
-        set droop($level) [expr {[measure::slope $samples $values] * $conversion_hold}]
+        set droop($level) [measure::worst_abs [lmap state {hold_cs hold_free} {
+            measure::hold_droop [file join $folder leak_${state}_$level.txt] $cf $plate_share $conversion_hold
+        }]]
     }
 } message]} {
     puts stderr "post_cds: $message"
     exit 1
 }
 
-measure::print_loops $results
+# In autozero each input is tied to an output, so the gain comes from the other states.
+measure::print_loops $results [lsearch -all -inline -not $states az_*]
 foreach level $levels {
     measure::figure droop_mv_$level [expr {1e3 * $droop($level)}]
 }

@@ -45,20 +45,22 @@ if {[catch {
     set term(az_switches) [expr {4 * $kt / $feedback_capacitor}]
     set term(sin_switches) [expr {2 * $kt / $input_capacitor}]
 
-    # OTA noise frozen at az release, with the noise gain 1 + Cin/Cf, and at
-    # sin release, referred to the input through the transfer noise gain and
-    # reaching the output with Cin/Cf.
-    set ota_az [measure::thermal_power [dict get $sections az] {.xcds.x_ota.}]
-    set ota_transfer [measure::thermal_power [dict get $sections transfer] {.xcds.x_ota.}]
+    # OTA noise on the summing nodes, frozen on Cf at az release, reaches the
+    # output with 1 + Cin/Cf, and that frozen on Cin at sin release with Cin/Cf.
+    # The bias devices' noise reaches the summing nodes through the OTA's
+    # bias lines and is counted with it. The switches' own noise is the kT/C
+    # above.
+    set ota_az [measure::thermal_power [dict get $sections az] {.xcds.x_ota. .xbias.}]
+    set ota_transfer [measure::thermal_power [dict get $sections transfer] {.xcds.x_ota. .xbias.}]
     set term(ota_az) [expr {(1 + $ratio) ** 2 * $ota_az}]
-    set term(ota_sin) [expr {$ratio ** 2 * $ota_transfer / (1 + $ratio) ** 2}]
+    set term(ota_sin) [expr {$ratio ** 2 * $ota_transfer}]
 
-    # The pixel follower and the column load, sampled at both edges.
-    set term(line) [expr {2 * [measure::thermal_power [dict get $sections line] {.xpixel. .xload.}]}]
+    # The pixel follower, the column load and the bias of its gate, sampled at both edges.
+    set term(line) [expr {2 * [measure::thermal_power [dict get $sections line] {.xpixel. .xload. .xbias.}]}]
 
     # The integrator's sampling kT/C and OTA noise, referred to its input and
     # averaged over the conversion.
-    set integrator [measure::thermal_power [dict get $sections integrator] {.xint.x1.}]
+    set integrator [measure::thermal_power [dict get $sections integrator] {.xint.x1. .xbias.}]
     set term(integrator) [expr {(4 * $kt / $sampling_capacitor \
         + $integrator * ($integrating_capacitor / $sampling_capacitor) ** 2) / $cycles}]
 } message]} {

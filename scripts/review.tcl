@@ -39,7 +39,7 @@ proc edit {path from to} {
 # as failed still returns, since some review runs must fail.
 proc simulate {tree bench args} {
     set log [file join $tree sim_$bench.log]
-    catch {exec -ignorestderr sh -c "cd $tree && signoff sim signoff/akecds.toml $bench $args -j 1 > $log 2>&1"}
+    catch {exec -ignorestderr sh -c "cd $tree && signoff sim signoff/akecds.toml $bench $args > $log 2>&1"}
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -50,10 +50,25 @@ proc values {text name} {
     regexp -all -inline "${name}=(\[-0-9.e+]+)(?:\\.\\.(\[-0-9.e+]+))?" $text
 }
 
+file mkdir $folder
 set summary [open [file join [file dirname $folder] $run.txt] w]
 proc report {line} {
     puts $line
     puts $::summary $line
+}
+
+# Keeps every line of a run's output that names a bench's figures or a row.
+proc report_lines {text} {
+    set kept 0
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+ \S+.*: |row )} $line]} {
+            report [string trim $line]
+            incr kept
+        }
+    }
+    if {$kept == 0} {
+        report "no figures or rows in the run's output: [string trim $text]"
+    }
 }
 
 # ---------------------------------------------------------------- runs
@@ -68,43 +83,38 @@ switch $run {
             edit [file join $tree design column.spice] \
                 "xcmp    intp intn p1 q qb vdd vss  comparator" \
                 "vskew   intp intp_skew $skew\nxcmp    intp_skew intn p1 q qb vdd vss  comparator"
-            set text [simulate $tree offset --corner tt --samples 4]
-            report "skew $skew: [string trim [lindex [split $text \n] 0]]"
+            report "skew $skew V:"
+            report_lines [simulate $tree offset --corner tt --samples 4]
         }
     }
     r2 {
-        # The input steps across one code at 5, 50 and 95 % of full scale at each corner.
+        # The input steps across one code at 5, 50 and 95 % of full scale at each
+        # corner; the corners run side by side.
         set tree [file join $folder tree]
         copy_tree $tree
-        foreach corner {tt ss_cold ss_hot ff_hot} {
-            set text [simulate $tree sweep --corner $corner]
-            report "$corner: [string trim [lindex [split $text \n] 0]]"
-        }
+        report_lines [simulate $tree sweep --corner tt,ss_cold,ss_hot,ff_hot]
     }
     r3 {
-        # Sample timing at the fast hot and slow cold corners.
+        # Sample timing at the fast hot and slow cold corners, side by side.
         set tree [file join $folder tree]
         copy_tree $tree
-        foreach corner {ff_hot ss_cold} {
-            set text [simulate $tree conv --corner $corner]
-            report "$corner: [string trim [lindex [split $text \n] 0]]"
-        }
+        report_lines [simulate $tree conv --corner ff_hot,ss_cold]
     }
     r7 {
         # With the holding paths never closed, the loop benches must fail.
         set tree [file join $folder tree]
         copy_tree $tree
-        foreach deck {ota_int ota_cds} {
+        foreach deck {ota_int ota_cds noise} {
             set path [file join $tree bench $deck.sp]
             set channel [open $path]
             set text [read $channel]
             close $channel
-            regsub -all -line {^\s*alter r\.?\S*hold\S* = 1m\s*$} $text "* holding path left open" text
+            regsub -all -line {^\s*alter r\.?\S*hold\S* = 1[mk]\s*$} $text "* holding path left open" text
             set channel [open $path w]
             puts -nonewline $channel $text
             close $channel
             set result [string trim [lindex [split [simulate $tree $deck --corner tt] \n] 0]]
-            if {[regexp {gain_db=|pm_dm_deg=} $result] && ![regexp {exited with|gave no value|ngspice:} $result]} {
+            if {[regexp {gain_db=|pm_dm_deg=|input_uv=} $result] && ![regexp {exited with|gave no value|ngspice:} $result]} {
                 report "$deck: DID NOT FAIL without its holding paths: $result"
             } else {
                 report "$deck: failed without its holding paths, as it must: $result"

@@ -327,6 +327,24 @@ test slope-sign {a falling line has a negative slope} -body {
     format %.6f [measure::slope {0 1 2 3} {7.0 5.0 3.0 1.0}]
 } -result -2.000000
 
+# ---------------------------------------------------------------- hold droop
+
+test hold-droop-known {10 pA out of the p summing node over 256 us on 4 pF} -body {
+    format %.6g [measure::hold_droop [file join $cases leak_sump.txt] 4e-12 1.0 256e-6]
+} -result 0.00064
+
+test hold-droop-sides {the n side and a plate's share count with their signs} -body {
+    format %.6g [measure::hold_droop [file join $cases leak_mixed.txt] 4e-12 0.5 256e-6]
+} -result -0.00128
+
+test hold-droop-garbled {a leak file with a missing current fails} -body {
+    measure::hold_droop [file join $cases leak_garbled.txt] 4e-12 1.0 256e-6
+} -returnCodes error -match glob -result {*unreadable entry*}
+
+test hold-droop-missing {a missing leak file fails} -body {
+    measure::hold_droop [file join $cases no_such_leak.txt] 4e-12 1.0 256e-6
+} -returnCodes error -match glob -result {*no_such_leak.txt*}
+
 # ---------------------------------------------------------------- noise
 
 test noise-thermal {the thermal power of the matched devices, flicker taken out} -body {
@@ -390,6 +408,12 @@ test loop-states {gain and margins of each state from its table} -body {
 } -cleanup {
     removeDirectory loop_good
 } -result {72.04 1 1}
+
+test print-loops-gain-states {the gain figure takes only the states named for it} -body {
+    set results [dict create az {gain_db 0.5 pm_dm 80 pm_cm 90 unity_dm 1e7} \
+        hold {gain_db 73.0 pm_dm 70 pm_cm 88 unity_dm 2e7}]
+    measure::print_loops $results {hold}
+} -match regexp -output {gain_db = 73\n.*pm_dm_deg = 70\n}
 
 test loop-states-common-mode {an operating point 25 mV from VCM fails} -body {
     set folder [makeDirectory loop_cm]

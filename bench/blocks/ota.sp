@@ -48,6 +48,11 @@ rrs     rss  rs   1k
 xrs1    outp rs   sumn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrs2    outn rs   sump 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ---------------------------------------------------------------- common-mode kick
+* 30 fC into each output at 20.02 us, a common-mode step of about 50 mV.
+ikp     0    outp dc 0 pwl(0 0 20.02u 0 20.021u 3u 20.031u 3u 20.032u 0)
+ikn     0    outn dc 0 pwl(0 0 20.02u 0 20.021u 3u 20.031u 3u 20.032u 0)
+
 * ---------------------------------------------------------------- loop probes
 * Series sources at the OTA inputs break the differential loop (voltage and
 * current injection).  They are 0 V at dc.
@@ -89,13 +94,15 @@ lcm     hcm3 xota.cmfb 1n
 set num_threads=1
 
 * ---------------------------------------------------------------- start-up and operating point
+* The kick at 20 us ends the start-up window.
 tran 0.5n 26u 0 2n uic
 let cm = (v(outp) + v(outn)) / 2
-let outside = abs(cm - v(vcm)) gt 0.02
+let early = time lt 20u
+let outside = (abs(cm - v(vcm)) gt 0.02) * early
 let index = vector(length(cm))
 let last_out = vecmax(outside * index)
 let settle_us = (time[last_out] - 4.5u) * 1e6
-if last_out = length(cm) - 1
+if last_out ge vecmax(early * index) - 1
   let settle_us = 1000
 end
 let tran_ok = time[length(time) - 1] gt 25.9u
@@ -136,6 +143,41 @@ set vout_cm_v = "$&vout_cm"
 set cm_error_mv = "$&cm_error"
 set idd_ua = "$&idd_ua"
 set bias_idd_ua = "$&bias_idd_ua"
+
+* ---------------------------------------------------------------- recovery from the kick
+* Each cycle after the kick is compared point by point with the cycle before
+* it, so the clock ripple cancels. The linearized step is 0.5 ns, 500 points
+* a cycle.
+let kick_peak = 0
+let last_out = 0
+let base = 79 * 500
+let point = vector(500) + 1
+let cycle = 80
+while cycle le 100
+  let start = cycle * 500
+  let away = abs(cm[start,start + 499] - cm[base,base + 499])
+  if vecmax(away) gt kick_peak
+    let kick_peak = vecmax(away)
+  end
+  let late = vecmax((away gt 2m) * point)
+  if late gt 0
+    let last_out = start + late - 1
+  end
+  let cycle = cycle + 1
+end
+let kick_mv = kick_peak * 1000
+let recovery_us = (time[last_out] - 20.02u) * 1e6
+if last_out = 0
+  let recovery_us = 0
+end
+if kick_peak lt 20m
+  let recovery_us = 1000
+end
+if $tran_ok = 0
+  let recovery_us = 1000
+end
+set kick_mv = "$&kick_mv"
+set recovery_us = "$&recovery_us"
 op
 let cm_op = (v(outp) + v(outn)) / 2
 let cm_op_error = (cm_op - v(vcm)) * 1000
@@ -163,6 +205,7 @@ foreach k 1 2 3 4
   set pm_dm_use = 1000
   set pm_cm_use = 1000
   set ugf_use = 1000
+  set ugf_cm_use = 1000
   foreach phase 1 2
     if $phase = 1
       alter vk1 dc = $vdd_v
@@ -268,14 +311,20 @@ foreach k 1 2 3 4
     let loop_ph = cph(loop) * 180 / pi
     let n = mean(loop_db gt 0) * length(loop_db)
     let pm = 0
+    let ugf = 0
     if n > 0
       if n < length(loop_db)
         let frac = loop_db[n - 1] / (loop_db[n - 1] - loop_db[n])
         let pm = 180 + loop_ph[n - 1] + frac * (loop_ph[n] - loop_ph[n - 1])
+        let ugf = real(frequency[n - 1]) * (real(frequency[n]) / real(frequency[n - 1])) ^ frac
       end
     end
     if pm lt $pm_cm_use
       set pm_cm_use = "$&pm"
+    end
+    let ugf = ugf / 1e6
+    if ugf lt $ugf_cm_use
+      set ugf_cm_use = "$&ugf"
     end
     alter rfop = 1e15
     alter rfon = 1e15
@@ -285,6 +334,7 @@ foreach k 1 2 3 4
   echo "pm_dm_$uses[$k]_deg = $pm_dm_use"
   echo "pm_cm_$uses[$k]_deg = $pm_cm_use"
   echo "ugf_$uses[$k]_mhz = $ugf_use"
+  echo "ugf_cm_$uses[$k]_mhz = $ugf_cm_use"
   if $k = 2
     set ugf_mhz = $ugf_use
   end
@@ -368,5 +418,7 @@ echo "cm_error_mv = $cm_error_mv"
 echo "cm_op_error_mv = $cm_op_error_mv"
 echo "vin_cm_v = $vin_cm_v"
 echo "startup_us = $settle_us"
+echo "kick_mv = $kick_mv"
+echo "cm_recovery_us = $recovery_us"
 .endc
 .end

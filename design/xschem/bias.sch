@@ -25,7 +25,6 @@ T {two 2/8 units, 1 uA} 1620 525 0 0 0.2 0.2 {}
 T {as M14} 1860 525 0 0 0.2 0.2 {}
 T {L = 20, about 0.2 uA} 2100 525 0 0 0.2 0.2 {}
 T {decoupling} -40 1040 0 0 0.3 0.3 {}
-T {10x10, 200 fF against CMFB charge kicks} -60 1245 0 0 0.2 0.2 {}
 T {200 fF, cascode gate} 180 1245 0 0 0.2 0.2 {}
 T {200 fF, cascode gate} 420 1245 0 0 0.2 0.2 {}
 T {vbp has no capacitor: the OTA gates give it about 4 pF to vdd.} -40 1440 0 0 0.2 0.2 {}
@@ -34,6 +33,17 @@ T {estimated wire load} 1140 1245 0 0 0.2 0.2 {}
 T {estimated wire load} 1380 1245 0 0 0.2 0.2 {}
 T {estimated wire load} 1620 1245 0 0 0.2 0.2 {}
 T {estimated wire load} 1860 1245 0 0 0.2 0.2 {}
+T {start-up kick} -40 1600 0 0 0.3 0.3 {}
+T {While the supply ramps, C9 holds kick near vdd. M18 then drives 4 uA into vbn through M19,
+and M20 and M21 pull vbp and vcp down, until vbn turns M17 on and kick falls to vss.
+Once kick is low the branch draws no current. The sizes suit supply ramps of a few us.} -40 1660 0 0 0.2 0.2 {}
+T {14x14, 400 fF holds kick up through a 5 us ramp} -60 1945 0 0 0.2 0.2 {}
+T {2/8 unit as M8, ends the kick near the final vbn} 180 1945 0 0 0.2 0.2 {}
+T {8 units as M5, 4 uA} 420 1945 0 0 0.2 0.2 {}
+T {lvt 1/0.5, passes while kick is above vbn} 660 1945 0 0 0.2 0.2 {}
+T {0.42/4, a few uA off vbp} 900 1945 0 0 0.2 0.2 {}
+T {0.6/12, a weaker pull on the smaller vcp} 1140 1945 0 0 0.2 0.2 {}
+T {estimated wire load} 1380 1945 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -600 -370 0 0 {name=p2 lab=vbl}
 C {devices/opin.sym} -600 -340 0 0 {name=p3 lab=vbn}
@@ -330,9 +340,6 @@ C {devices/lab_pin.sym} 2180 450 0 1 {name=l61 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2140 480 0 0 {name=l62 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2180 510 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 480 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l65 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1170 0 1 {name=l67 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 240 1230 0 1 {name=l68 sig_type=std_logic lab=vss}
@@ -354,3 +361,99 @@ C {devices/lab_pin.sym} 1680 1230 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1920 1200 0 0 {name=C8 m=1 value=10f}
 C {devices/lab_pin.sym} 1920 1170 0 1 {name=l79 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=C9 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1870 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=l82 sig_type=std_logic lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1900 0 0 {name=M17
+L=8
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 1870 0 1 {name=l83 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 220 1900 0 0 {name=l84 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 260 1930 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1900 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1900 0 0 {name=M18
+L=4
+W=3
+nf=2
+mult=8
+ad=0.435
+as=0.87
+pd=3.58
+ps=7.16
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 1930 0 1 {name=l87 sig_type=std_logic lab=kick_feed}
+C {devices/lab_pin.sym} 460 1900 0 0 {name=l88 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 500 1870 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1900 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=M19
+L=0.5
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1870 0 1 {name=l91 sig_type=std_logic lab=kick_feed}
+C {devices/lab_pin.sym} 700 1900 0 0 {name=l92 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 740 1930 0 1 {name=l93 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 740 1900 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1900 0 0 {name=M20
+L=4
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 1870 0 1 {name=l95 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 940 1900 0 0 {name=l96 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 980 1930 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1900 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=M21
+L=12
+W=0.6
+nf=1
+mult=1
+ad=0.174
+as=0.174
+pd=1.78
+ps=1.78
+nrd=0.4833 nrs=0.4833
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1870 0 1 {name=l99 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l100 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1220 1930 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1900 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1440 1900 0 0 {name=C10 m=1 value=5f}
+C {devices/lab_pin.sym} 1440 1870 0 1 {name=l103 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1440 1930 0 1 {name=l104 sig_type=std_logic lab=vss}

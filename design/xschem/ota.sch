@@ -19,19 +19,19 @@ T {as side n} 700 1055 0 0 0.2 0.2 {}
 T {tail} -40 1600 0 0 0.3 0.3 {}
 T {14 units of 2/8, 7 uA, 3.5 uA per input device} 700 1605 0 0 0.2 0.2 {}
 T {fixed sinks, side n} -40 2150 0 0 0.3 0.3 {}
-T {4 units of 2/8 on vbn, 2 uA} 700 2155 0 0 0.2 0.2 {}
+T {one unit of 2/8 on vbn, 0.5 uA} 700 2155 0 0 0.2 0.2 {}
 T {fixed sinks, side p} -40 2500 0 0 0.3 0.3 {}
 T {as side n} 700 2505 0 0 0.2 0.2 {}
 T {CMFB sinks, side n} -40 2850 0 0 0.3 0.3 {}
-T {5 units of 2/8 on cmfb, 2.5 uA, most of the sink under control} 700 2855 0 0 0.2 0.2 {}
+T {8 units of 1/4 on cmfb, 4 uA: 32 um2 for 0.35 mV offset, 170 fF of gate} 700 2855 0 0 0.2 0.2 {}
 T {CMFB sinks, side p} -40 3200 0 0 0.3 0.3 {}
 T {as side n} 700 3205 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB} 1860 -120 0 0 0.3 0.3 {}
-T {c1 charges C3 and C4 to vcm - vbn, c2 puts them across C1 and C2,
-so cmfb settles at vbn when the output common mode is at vcm.} 1860 -200 0 0 0.2 0.2 {}
-T {5x5, 50 fF sense: light differential load} 1840 45 0 0 0.2 0.2 {}
+T {c1 charges C3 and C4 to vcm - cmref, c2 puts them across C1 and C2,
+so cmfb settles at cmref when the output common mode is at vcm.} 1860 -200 0 0 0.2 0.2 {}
+T {9x9, 170 fF sense, about the CMFB gate load} 1840 45 0 0 0.2 0.2 {}
 T {as C1} 2140 45 0 0 0.2 0.2 {}
-T {3.5x3.5, 25 fF refresh: CM settles in a few cycles} 2440 45 0 0 0.2 0.2 {}
+T {5x5, 55 fF refresh, a third of the sense} 2440 45 0 0 0.2 0.2 {}
 T {as C3} 2740 45 0 0 0.2 0.2 {}
 T {minimum, low injection} 1840 345 0 0 0.2 0.2 {}
 T {lvt, on at 0.8 V} 1980 345 0 0 0.2 0.2 {}
@@ -49,8 +49,8 @@ T {minimum, low injection} 2480 595 0 0 0.2 0.2 {}
 T {lvt, on at 0.8 V} 2620 595 0 0 0.2 0.2 {}
 T {minimum, low injection} 2800 595 0 0 0.2 0.2 {}
 T {lvt, on at 0.8 V} 2940 595 0 0 0.2 0.2 {}
-T {3x3, 20 fF load sets integrator p1 margin} 2740 895 0 0 0.2 0.2 {}
-T {as C8} 3040 895 0 0 0.2 0.2 {}
+T {CMFB reference} 1860 1120 0 0 0.3 0.3 {}
+T {estimated wire load} 2740 1745 0 0 0.2 0.2 {}
 T {estimated wire load} 1840 895 0 0 0.2 0.2 {}
 T {estimated wire load} 2140 895 0 0 0.2 0.2 {}
 T {estimated wire load} 2440 895 0 0 0.2 0.2 {}
@@ -235,7 +235,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M53
 L=8
 W=2
 nf=1
-mult=4
+mult=1
 ad=0.58
 as=0.58
 pd=4.58
@@ -253,7 +253,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M57
 L=8
 W=2
 nf=1
-mult=4
+mult=1
 ad=0.58
 as=0.58
 pd=4.58
@@ -268,15 +268,15 @@ C {devices/lab_pin.sym} -20 2600 0 0 {name=l226 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2950 0 0 {name=M61
-L=8
-W=2
+L=4
+W=1
 nf=1
-mult=5
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=8
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -286,15 +286,15 @@ C {devices/lab_pin.sym} -20 2950 0 0 {name=l242 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 2980 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2950 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=M66
-L=8
-W=2
+L=4
+W=1
 nf=1
-mult=5
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=8
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -303,16 +303,16 @@ C {devices/lab_pin.sym} 20 3270 0 1 {name=l261 sig_type=std_logic lab=sinkp}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l262 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l263 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l264 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l281 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l282 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -30 0 1 {name=l283 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2200 30 0 1 {name=l284 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C3 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -30 0 1 {name=l285 sig_type=std_logic lab=rpt}
 C {devices/lab_pin.sym} 2500 30 0 1 {name=l286 sig_type=std_logic lab=rpb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C4 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -30 0 1 {name=l287 sig_type=std_logic lab=rnt}
 C {devices/lab_pin.sym} 2800 30 0 1 {name=l288 sig_type=std_logic lab=rnb}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=M71
@@ -367,7 +367,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2240 270 0 1 {name=l297 sig_type=std_logic lab=rpb}
 C {devices/lab_pin.sym} 2200 300 0 0 {name=l298 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 2240 330 0 1 {name=l299 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2240 330 0 1 {name=l299 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 2240 300 0 1 {name=l300 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 300 0 0 {name=M74
 L=0.35
@@ -385,7 +385,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2380 330 0 1 {name=l301 sig_type=std_logic lab=rpb}
 C {devices/lab_pin.sym} 2340 300 0 0 {name=l302 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 2380 270 0 1 {name=l303 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2380 270 0 1 {name=l303 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 2380 300 0 1 {name=l304 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 300 0 0 {name=M75
 L=0.15
@@ -439,7 +439,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2880 270 0 1 {name=l313 sig_type=std_logic lab=rnb}
 C {devices/lab_pin.sym} 2840 300 0 0 {name=l314 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 2880 330 0 1 {name=l315 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2880 330 0 1 {name=l315 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 2880 300 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 300 0 0 {name=M78
 L=0.35
@@ -457,7 +457,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3020 330 0 1 {name=l317 sig_type=std_logic lab=rnb}
 C {devices/lab_pin.sym} 2980 300 0 0 {name=l318 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 3020 270 0 1 {name=l319 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3020 270 0 1 {name=l319 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 3020 300 0 1 {name=l320 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 550 0 0 {name=M79
 L=0.15
@@ -603,12 +603,6 @@ C {devices/lab_pin.sym} 3020 580 0 1 {name=l349 sig_type=std_logic lab=rnb}
 C {devices/lab_pin.sym} 2980 550 0 0 {name=l350 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 3020 520 0 1 {name=l351 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 3020 550 0 1 {name=l352 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 850 0 0 {name=C8 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 820 0 1 {name=l353 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2800 880 0 1 {name=l354 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 850 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3100 820 0 1 {name=l355 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 3100 880 0 1 {name=l356 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1900 850 0 0 {name=C5 m=1 value=5f}
 C {devices/lab_pin.sym} 1900 820 0 1 {name=l357 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1900 880 0 1 {name=l358 sig_type=std_logic lab=vss}
@@ -618,3 +612,108 @@ C {devices/lab_pin.sym} 2200 880 0 1 {name=l360 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2500 850 0 0 {name=C7 m=1 value=3f}
 C {devices/lab_pin.sym} 2500 820 0 1 {name=l361 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2500 880 0 1 {name=l362 sig_type=std_logic lab=vss}
+T {A copy of one output branch at an eighth of its current, with a CMFB unit as its diode.
+cmref is the gate voltage at which the CMFB sinks balance the other currents
+at the nominal output common mode, over process, supply and temperature.} 1860 1180 0 0 0.2 0.2 {}
+T {2 units as M7, 1 uA} 1840 1345 0 0 0.2 0.2 {}
+T {lvt 7/1 at the current density of M3} 2140 1345 0 0 0.2 0.2 {}
+T {0.9/1 at the current density of M5} 2440 1345 0 0 0.2 0.2 {}
+T {one unit as M53, for the tail and fixed sink} 1840 1645 0 0 0.2 0.2 {}
+T {one unit of M61, takes the rest} 2140 1645 0 0 0.2 0.2 {}
+T {7x7, holds cmref through the refresh} 2440 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=M87
+L=4
+W=3
+nf=2
+mult=2
+ad=0.435
+as=0.87
+pd=3.58
+ps=7.16
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 1330 0 1 {name=l363 sig_type=std_logic lab=cmref_fold}
+C {devices/lab_pin.sym} 1880 1300 0 0 {name=l364 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1920 1270 0 1 {name=l365 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 1300 0 1 {name=l366 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1300 0 0 {name=M88
+L=1
+W=7
+nf=1
+mult=1
+ad=2.03
+as=2.03
+pd=14.58
+ps=14.58
+nrd=0.0414 nrs=0.0414
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1330 0 1 {name=l367 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 2180 1300 0 0 {name=l368 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 2220 1270 0 1 {name=l369 sig_type=std_logic lab=cmref_fold}
+C {devices/lab_pin.sym} 2220 1300 0 1 {name=l370 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1300 0 0 {name=M89
+L=1
+W=0.9
+nf=1
+mult=1
+ad=0.261
+as=0.261
+pd=2.38
+ps=2.38
+nrd=0.3222 nrs=0.3222
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 1270 0 1 {name=l371 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 2480 1300 0 0 {name=l372 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 2520 1330 0 1 {name=l373 sig_type=std_logic lab=cmref_sink}
+C {devices/lab_pin.sym} 2520 1300 0 1 {name=l374 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1600 0 0 {name=M90
+L=8
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 1570 0 1 {name=l375 sig_type=std_logic lab=cmref_sink}
+C {devices/lab_pin.sym} 1880 1600 0 0 {name=l376 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1920 1630 0 1 {name=l377 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 1600 0 1 {name=l378 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=M91
+L=4
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1570 0 1 {name=l379 sig_type=std_logic lab=cmref_sink}
+C {devices/lab_pin.sym} 2180 1600 0 0 {name=l380 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 2220 1630 0 1 {name=l381 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 1600 0 1 {name=l382 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1600 0 0 {name=C10 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1570 0 1 {name=l383 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 2500 1630 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2800 1700 0 0 {name=C11 m=1 value=3f}
+C {devices/lab_pin.sym} 2800 1670 0 1 {name=l385 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 2800 1730 0 1 {name=l386 sig_type=std_logic lab=vss}
