@@ -103,26 +103,19 @@ foreach level 1 2 3
     echo "op_out_mv = $&op_out"
 
 * dc leakage out of the summing nodes and input plates, which their holding
-* paths supply in the hold states. Through 1 mOhm a current is resolved only
-* to about 0.1 pA, the rounding of a node voltage over the path, so these four
-* paths are 1 kOhm for this operating point, which moves their nodes by less
-* than a microvolt. The currents include ngspice's gmin of 1 pS across every
-* junction, about 1 pA at an input plate; a second operating point at another
-* gmin, to take it out, did not converge in every state.
+* paths supply in the hold states, from the operating point above. Through
+* 1 mOhm a current is resolved to about 0.11 pA, the rounding of a node voltage
+* of 0.8 V over the path, which is 7 uV of droop over 256 us on Cf. The
+* currents include ngspice's gmin of 1 pS across every junction, about 1 pA at
+* an input plate. A second operating point with 1 kOhm paths, for a finer
+* current, converged at ss_cold to a state that no dc path could give.
     if $state ge 3
-      foreach k 1 2 4 5
-        alter r.xh_{$holds[$k]}.rhold = 1k
-      end
-      op
       let isp = i(v.xh_csp.vhold)
       let isn = i(v.xh_csn.vhold)
       let iap = i(v.xh_cap.vhold)
       let ian = i(v.xh_can.vhold)
       echo "isp $&isp isn $&isn iap $&iap ian $&ian" > leak_{$name}.txt
       echo "leak {$name}: isp $&isp isn $&isn iap $&iap ian $&ian"
-      foreach k 1 2 4 5
-        alter r.xh_{$holds[$k]}.rhold = 1m
-      end
     end
 
 * differential: current into the summing nodes, then into the outputs

@@ -28,12 +28,19 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        identity with u[N].
      - Offset row. Logic test ``make logic`` checks the int_rst and conv edges cycle by cycle.
        ``make review-r1`` reruns the offset bench with the comparator skewed by +10 and -10 mV.
+       Signoff run of 2026-12-22: offset 1.58 mV sigma over 24 samples at tt, met; ``make logic`` prints
+       SEQUENCE PASS.
+       ``make review-r1`` on 2026-12-22: with -10, 0 and +10 mV of skew the column offset of each of four
+       samples stays within 13 uV (-3.69, -2.01, -0.70 and +0.71 mV), while the comparator threshold moves
+       by the skew; at +10 mV one sample's threshold left the probe's +-16 mV ramp and gave no figure.
    * - R2
      - With the first decision on u = 0 the count is ceil((N - 1) x/VFS), up to 0.95 count from N x/VFS, so at
        95.4 % and -1 mV of offset the count is 60 against 61.06.
      - risk (conversion)
      - Preset to (Cs/Cint)(x - VFS/2) with one Cs unit at each feedback level, so the count rounds N x/VFS.
      - Conversion row. ``make review-r2`` steps the input across one code at 5, 50 and 95 % at each corner.
+       Signoff run of 2026-12-22: conversion errors -0.43 to +0.54 counts at the four corners, met.
+       ``make review-r2`` has not been run yet, and is on the pending list.
    * - R3
      - rowrst and rowtx ended on the edges that opened az and sin, so reset feedthrough and the pixel's kT/C
        landed after the sample, and the same edges reconnected Cs to the CDS output.
@@ -42,22 +49,28 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        outside the conversion.
      - The conv bench prints the time from the last pixel edge and from the nearest p1 edge to each sampling
        edge. The pixel model carries reset feedthrough. ``make review-r3`` runs conv at ff_hot and ss_cold.
+       Run on 2026-12-22: 375 ns from each pixel edge and 130 to 135 ns from p1 to each sampling edge at
+       every corner; errors +0.04 to +0.54 counts at ff_hot and +0.16 to +0.24 at ss_cold, met.
    * - R4
      - With Cf shorted in autozero the held output is Vos + (Vrst - Vsig), 1.3 mV more sigma.
      - risk (offset)
      - Each Cf output plate goes to VCM during az, so Cf stores the OTA offset.
      - The offset bench prints the CDS output offset at the end of the hold (cds_offset_mv).
+       Signoff run of 2026-12-22 at tt: -2.08 mV mean, 0.19 mV sigma over 24 samples. The sigma is small,
+       as the fix intends; the mean is a systematic offset whose cause is still open, and it keeps
+       conversion_full unmet (pending).
    * - R5
      - The input pair's matching constant was wrong: pfet_01v8_lvt at 40 um2 gives 2.44 mV for the pair alone.
      - blocking (offset)
      - nfet_01v8_lvt pair of at least 60 um2 per device, folding devices for 0.6 mV, aim at 1.5 mV.
-     - Offset row, run on the schematic in CI.
+     - Offset row, run on the schematic in CI. Signoff run of 2026-12-22: 1.58 mV sigma at tt, met.
    * - R6
      - The noise budget left out the autozero noise gain, 157 uV at 85 C with 2 pF.
      - blocking (noise)
      - Cin = Cf = 4 pF and the freeze gains in the budget, 131 uV.
      - The noise bench runs .noise in the autozero and transfer configurations with their freeze gains and adds
-       the kT/C terms and the line noise at both sampling edges.
+       the kT/C terms and the line noise at both sampling edges. Signoff run of 2026-12-22: 304.5 uV rms at
+       ss and 85 C against 150, missed and pending; the OTA terms read 205 and 141 uV and the line 152 uV.
    * - R7
      - The summing nodes and the CMFB control node see only capacitors, so .op sets them by gmin and a failed
        operating point silently becomes a transient one.
@@ -65,12 +78,16 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - Each phase's operating point comes from a settled clocked transient, held by bench-only paths that are
        open at AC, and the bench prints it.
      - ota_cds, ota_int and noise fail when an output common mode is more than 20 mV from VCM.
-       ``make review-r7`` runs them with the holding paths removed, which must fail.
+       ``make review-r7`` runs them with the holding paths removed, which must fail. Run on 2026-12-22
+       at tt: all three fail, ota_int and ota_cds with an output common mode 758 and 720 mV from VCM,
+       noise with no operating point.
    * - R8
      - conv_full took about 27 minutes at the plan's own rate, close to the 30-minute run limit.
      - risk (conversion_full, CI time)
      - conv_full sets minutes = 45, every bench is budgeted per clock cycle, circuit faults go on short rows.
-     - The README records each bench's CPU time from the CI run.
+     - The README records each bench's time in the signoff run of 2026-12-22, the command that CI runs.
+       conv_full took 83 minutes there, with eight runs sharing the cores, so its time-out is 90 minutes,
+       not the 45 of the fix; the missed budget is on the pending list.
    * - R9
      - Model agreement is 32 times as sensitive as the model's parameters.
      - risk (model_agreement)
@@ -89,6 +106,8 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - risk (conversion, inl)
      - The droop over a 256 us hold is measured at every corner at low, middle and full signal.
      - Row cds_droop of the project's configuration. The model's droop term is listed as pending.
+       Run on 2026-12-22 at the four corners: -0.160 to +0.171 mV, worst +0.171 mV at ff_hot and zero
+       signal, against 0.25 mV, met.
    * - D2
      - The CDS gain and phase-margin benches could miss the hold state, in which Cin no longer loads the
        summing node, the feedback factor rises from about 0.48 to 0.92 and the loop crosses over about
@@ -96,4 +115,8 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - risk (ota_gain_cds, pm_cds)
      - ota_cds measures autozero, transfer and hold with Cs connected and disconnected, at zero and full-scale
        output, and reports the worst.
-     - ota_cds at every corner.
+     - ota_cds at every corner. Run on 2026-12-22: worst gain 67.07 dB at ss_hot in transfer at full
+       scale, differential margin 75.2 deg at ss_cold in hold with Cs disconnected, common-mode margin
+       84.9 deg at ff_hot, all met. In autozero each OTA input is tied to an output, so the broken loop is
+       a follower and its gain figure is no open-loop gain; the gain and margin figures come from the other
+       three states, and the autozero margins (94 to 109 deg) are printed beside them.

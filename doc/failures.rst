@@ -79,6 +79,15 @@ Each failure met while the first cut was built is kept here with its cause and i
    Standard transmission gates reach 73 to 190 kOhm near 0.8 to 0.95 V at ss_cold and 1.62 V. The feedback
    switches and the CDS switches use lvt devices, which stay under 11 kOhm.
 
+2.7 Integrator switches left at standard Vt
+   The lvt change of 2.6 missed the integrator. Its sampling, feedback, VCM and summing-node switches were
+   standard transmission gates, which at ss_cold and 1.62 V measure 142 kOhm (1/0.15 and 2/0.15) and
+   506 kOhm (0.5/0.15 and 1/0.15) at 0.8 V, where every one of them works. Each p2 left part of the charge on
+   Cs, and more of a large step than of a small one, so the steps for a 1 and a 0 no longer balanced at the
+   input: the conv bench at ss_cold counted 26 against 31.85 at mid-scale, and conv_fast 21 against 31.12.
+   All 36 integrator switches are now lvt 1/0.35 and 2/0.35 gates, under 10.3 kOhm from 0.4 to 1.2 V at
+   ss_cold, as in the feedback switches.
+
 3. CDS amplifier and pixel model
 ================================
 
@@ -180,3 +189,31 @@ Each failure met while the first cut was built is kept here with its cause and i
    the bench, and a second operating point at twice gmin to take it out, each left some hold states at some
    corners with no operating point.
 
+4.14 Hold leakage of 37 uA at ss_cold
+   With the lvt integrator switches of 2.7, the second operating point with 1 kOhm paths put the reference
+   input plate of the CDS amplifier 37 mV from its held level at ss_cold, zero signal, sin open, which gave
+   2.3e6 mV of droop, and at ss_hot the same run's figures overflowed to 3.9e206. The plate's only dc paths are the open sin switch and the holding path, so no circuit
+   gives that current: the operating point was a false one. The first operating point of the same state,
+   with 1 mOhm paths, held the plate and gave -0.11 pA. The droop is now read from that one operating point,
+   with its resolution of 0.11 pA, 7 uV of droop over 256 us.
+
+5. Open
+=======
+
+5.1 Input noise of 304 uV rms at 85 C against 150 uV
+   The OTA's noise frozen at az and sin release reads 205 and 141 uV at ss_hot, and the line 152 uV, against
+   91 and 38 uV in the plan. The OTA outputs see little capacitance in autozero and transfer, so its wide-band
+   noise is sampled, and vbl carries the bias generator's noise to the column load. Tried with the first
+   CMFB, from 324 uV: 3.3 pF on vbl, 277 uV; az switches of 0.42 um, 294 uV; both, 263 uV. Tried with the
+   present one at ss_hot: 2 pF of MIM on each CDS output, 235 uV; that and 3.2 pF on vbl, 202 uV. Neither
+   is in the design yet, as each needs the conversion, start-up and loop rows run again. The noise row is
+   pending.
+
+5.2 A 1024-cycle conversion 4.5 counts low at tt
+   conv_full counts 400 against 404.53 at 40 % of full scale at tt, against 2 counts. The offset bench shows
+   the CDS amplifier holding -2.08 mV at zero input at tt (mean of 24 samples, sigma 0.19 mV), which is -4.3
+   counts at 1024 cycles but only -0.27 count at 64, so the conversion row does not see it. The lvt
+   integrator switches of 2.7 left it at -4.53 counts. Starting the first row after the start-up time (20 us
+   in place of 2 us) moved the CDS offset to -2.3 to -2.5 mV on two samples, so it is not left over from the
+   start-up. The CDS block bench, with bench pulse sources for az and sin, reads +0.2 to +0.9 mV at the
+   first conversion cycle, so the cause lies in what differs in the column; it is not found yet.

@@ -13,7 +13,20 @@ summary to ``build/review/RUN.txt``. The results below were copied from those su
 the offset bench on four seeds at tt. The column offset of each seed must not move with the skew, while the
 comparator offset that the bench prints moves by the skew.
 
-R1_RESULT
+Run on 2026-12-22 at tt on four mismatch samples, on the schematic (``build/review/r1.txt`` and the post log of
+each sample). The column offset does not move with the skew, and the comparator threshold moves by it:
+
+=======  ==================================  ==================================
+sample   column offset at -10 / 0 / +10 mV    comparator threshold at -10 / 0 / +10 mV
+=======  ==================================  ==================================
+1        -3.6946 / -3.6945 / -3.6939 mV       -4.05 / +6.21 / +14.41 mV
+2        -2.0108 / -2.0116 / -2.0120 mV       -12.26 / -2.00 / +8.26 mV
+3        -0.7034 / -0.7035 / no figure        +0.05 / +10.31 / no figure
+4        +0.7063 / +0.7060 / +0.7189 mV       -8.16 / +0.05 / +10.31 mV
+=======  ==================================  ==================================
+
+At +10 mV, sample 3's threshold lies near +20 mV, beyond the bench's probe ramp of -16 to +16 mV, so every
+probed decision was 0 and its post stopped with that message; that run gave no figures for the sample.
 
 2. One-code sweep (R2)
 ======================
@@ -22,7 +35,10 @@ R1_RESULT
 of a code at a time across one code at 5, 50 and 95 % of full scale. Each count must stay within one count of
 64 x/VFS.
 
-R2_RESULT
+Not run yet. The sweep takes about an hour on four cores, and on 2026-12-22 the cores went to the sign-off run
+after the integrator's switches were changed. An earlier start on the same day was stopped before it gave
+any figure, as it shared the cores with three other runs. Until it runs, one-code steps are not checked at any
+corner; the conversion row checks three levels at each corner.
 
 3. Sample timing at the extreme corners (R3)
 ============================================
@@ -30,7 +46,17 @@ R2_RESULT
 ``make review-r3`` runs the conv bench at ff_hot and ss_cold and keeps the time from the last pixel edge and from
 the nearest p1 edge to each sampling edge.
 
-R3_RESULT
+Run on 2026-12-22, on the schematic (``build/review/r3.txt``), with nothing else sharing the cores but one
+other run. Both corners convert within the conversion row's limit, and every sampling edge keeps its distance:
+
+- ff_hot: errors +0.04 to +0.54 counts over the 5, 50 and 95 % rows; 375.05 ns from the end of rowrst to az
+  opening, 375.03 ns from the end of rowtx to sin opening, and 129.6 ns from the nearest p1 edge to each
+  sampling edge.
+- ss_cold: errors +0.16 to +0.24 counts; 374.95 ns, 374.94 ns and 135.2 ns.
+
+An earlier try of the same run on the same day timed out at both corners after 30 minutes, as three other
+runs shared the cores; it gave no figures. Before the integrator's switches were made lvt, the conv bench at
+ss_cold read -5.85 counts at mid-scale in the signoff run of the same day.
 
 4. Loop benches without their holding paths (R7)
 ================================================
@@ -38,4 +64,9 @@ R3_RESULT
 ``make review-r7`` leaves every holding path of ota_int, ota_cds and noise open and runs them at tt. Each must
 fail.
 
-R7_RESULT
+Run on 2026-12-22 at tt, on the schematic (``build/review/r7.txt``). All three fail, as they must:
+
+- ota_int: the output common mode of state p1_zero is -757.7 mV from VCM, beyond 20 mV, so its post fails.
+- ota_cds: the output common mode of state az_zero is -719.8 mV from VCM, beyond 20 mV, so its post fails.
+- noise: ngspice finds no operating point (transient op failed, time step too small), so the run gives no
+  value.

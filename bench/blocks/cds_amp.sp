@@ -69,12 +69,12 @@ xp2b    p2       0 0 vdd vdd  p2b     sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- integrator input load
 * Two 0.25 pF units per side as in the integrator, sampled in p1 and emptied
-* to VCM in p2.
+* to VCM in p2, through the integrator's lvt 1/0.35 and 2/0.35 switches.
 .subckt sample in unit p1 p1b p2 p2b vcm vdd vss
-xinn    in   p1  unit vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinp    in   p1b unit vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsn    vcm  p2  unit vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsp    vcm  p2b unit vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn    in   p1  unit vss  sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp    in   p1b unit vdd  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsn    vcm  p2  unit vss  sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsp    vcm  p2b unit vdd  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcs     vcm  unit sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 .ends sample
 

@@ -22,7 +22,53 @@ integrator state.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists in `design/` (no layout is extracted yet, and the model is not
+built). Run A is `signoff run signoff/akecds.toml` of 2026-12-22, started 14:01 UTC on this kind of machine;
+run B is `signoff sim signoff/akecds.toml ota_cds --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-22, 15:01 UTC,
+on the same tree with the droop read from one operating point (run A's ota_cds still read it from a second one,
+which gave a false figure at ss_cold, as the design failures tell under 'Hold leakage of 37 uA at ss_cold'). Each figure is the worst over the
+corners that its row names (tt, ss_cold, ss_hot and ff_hot unless the row says otherwise).
+
+| row | limit | figure | at | result | run |
+|---|---|---|---|---|---|
+| conversion | -1 to 1 count | -0.43 to +0.54 counts | ff_hot (+0.54) | met | A |
+| conversion_full (tt) | -2 to 2 counts | -4.53 counts (400 against 404.53) | tt | missed, pending | A |
+| conversion_8mhz (stretch) | -1 to 1 count | -4.75 counts | ss_hot | missed | A |
+| ota_gain_cds | at least 66 dB | 67.07 dB | ss_hot, transfer at full scale | met | B |
+| ota_gain_int | at least 66 dB | 71.18 dB | ff_hot | met | A |
+| pm_cds_dm | at least 55 deg | 75.2 deg | ss_cold, hold with Cs disconnected | met | B |
+| pm_cds_cm | at least 55 deg | 84.9 deg | ff_hot | met | B |
+| pm_int_dm | at least 55 deg | 71.6 deg | ff_hot | met | A |
+| pm_int_cm | at least 55 deg | 81.0 deg | ff_hot | met | A |
+| startup | at most 20 us | 18.1 us | ss_hot | met | A |
+| offset (tt, 24 samples) | sigma at most 2 mV | 1.58 mV sigma (mean -1.84 mV) | tt | met | A |
+| noise (85 C) | at most 150 uV rms | 304.5 uV rms | ss at 85 C | missed, pending | A |
+| power (tt) | at most 120 uW | 81.3 uW | tt | met | A |
+| cds_droop (the project's own) | -0.25 to 0.25 mV | +0.171 mV | ff_hot, zero signal | met | B |
+| model_agreement, inl, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | not built | | pending | |
+
+The unmet rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI
+prints. `doc/review_runs.rst` holds the design-review runs outside CI.
+
+Time of each bench in run A, the command that CI runs. ngspice runs one thread a run, and signoff ran up to
+eight runs side by side with one or two other simulations on the eight cores, so these are elapsed minutes
+from each run's deck to its last output, an upper bound on its CPU time; ngspice's own CPU time is not
+printed by the benches.
+
+| bench | runs | minutes, all runs | longest run |
+|---|---|---|---|
+| conv | 4 corners | 87.6 | 23.9 (ss_cold) |
+| conv_fast | 4 corners | 89.3 | 24.3 (ss_cold) |
+| conv_full | tt | 83.3 | 83.3 |
+| ota_cds | 4 corners | 32.6 | 8.5 (ff_hot) |
+| ota_int | 4 corners | 8.2 | 2.2 (ss_cold) |
+| startup | 4 corners | 40.0 | 10.6 (ss_cold) |
+| offset | 24 samples at tt | 116.0 | 6.4 |
+| noise | 4 corners at 85 C | 4.9 | 1.3 |
+| power | tt | 4.8 | 4.8 |
+
+The whole spec check took 83 minutes and the planted fault 1.7 minutes. conv_full is the long pole and has
+a time-out of 90 minutes, against 45 in the plan; that is on the pending list.
 
 ## Tools
 
