@@ -46,8 +46,8 @@ corner; the conversion row checks three levels at each corner.
 ``make review-r3`` runs the conv bench at ff_hot and ss_cold and keeps the time from the last pixel edge and from
 the nearest p1 edge to each sampling edge.
 
-Run on 2026-12-22, on the schematic (``build/review/r3.txt``), with nothing else sharing the cores but one
-other run. Both corners convert within the conversion row's limit, and every sampling edge keeps its distance:
+Run on 2026-12-22, on the schematic (``build/review/r3.txt``), while up to ten other simulations shared the
+eight cores. Both corners convert within the conversion row's limit, and every sampling edge keeps its distance:
 
 - ff_hot: errors +0.04 to +0.54 counts over the 5, 50 and 95 % rows; 375.05 ns from the end of rowrst to az
   opening, 375.03 ns from the end of rowtx to sin opening, and 129.6 ns from the nearest p1 edge to each
