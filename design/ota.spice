@@ -29,8 +29,8 @@ XM66 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=
 + mult=8 m=8
 XC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 XC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
-XC3 rpt rpb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-XC4 rnt rnb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XC3 rpt rpb sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
+XC4 rnt rnb sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 XM71 rpt c1 vcm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0
 + sd=0 mult=1 m=1
 XM72 rpt c1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0

@@ -31,7 +31,7 @@ T {c1 charges C3 and C4 to vcm - cmref, c2 puts them across C1 and C2,
 so cmfb settles at cmref when the output common mode is at vcm.} 1860 -200 0 0 0.2 0.2 {}
 T {9x9, 170 fF sense, about the CMFB gate load} 1840 45 0 0 0.2 0.2 {}
 T {as C1} 2140 45 0 0 0.2 0.2 {}
-T {5x5, 55 fF refresh, a third of the sense} 2440 45 0 0 0.2 0.2 {}
+T {9x9, 170 fF refresh, equal to the sense: half the error each cycle} 2440 45 0 0 0.2 0.2 {}
 T {as C3} 2740 45 0 0 0.2 0.2 {}
 T {minimum, low injection} 1840 345 0 0 0.2 0.2 {}
 T {lvt, on at 0.8 V} 1980 345 0 0 0.2 0.2 {}
@@ -309,10 +309,10 @@ C {devices/lab_pin.sym} 1900 30 0 1 {name=l282 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -30 0 1 {name=l283 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2200 30 0 1 {name=l284 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C3 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -30 0 1 {name=l285 sig_type=std_logic lab=rpt}
 C {devices/lab_pin.sym} 2500 30 0 1 {name=l286 sig_type=std_logic lab=rpb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C4 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -30 0 1 {name=l287 sig_type=std_logic lab=rnt}
 C {devices/lab_pin.sym} 2800 30 0 1 {name=l288 sig_type=std_logic lab=rnb}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=M71
