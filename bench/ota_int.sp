@@ -199,5 +199,6 @@ foreach run 1 2
   end
   destroy $tranplot
 end
+rusage all
 .endc
 .end
