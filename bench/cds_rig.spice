@@ -10,30 +10,49 @@ xload    pix vbl 0  csload
 xbias    ibias vbl vbn vbp vcn vcp vdd 0  bias
 
 * ---------------------------------------------------------------- controls
-* The row sequence of the logic from the cycle that starts at 10 us: rowrst
-* in cycles 1 to 3, az until the falling edge of cycle 5, rowtx in cycles 6 to
-* 10, sin until the falling edge of cycle 12, conversion phases from cycle 13
-* until 14 us, after which the output is held with only c1 and c2 running.
+* The row sequence of the logic from the cycle that starts at row_start:
+* rowrst in cycles 1 to 3, az until the falling edge of cycle A, rowtx in
+* cycles A + 1 to A + 5, sin until the falling edge of cycle S, and four
+* conversion cycles from S + 1, after which the output is held with only c1
+* and c2 running. A and S follow the sequencer and are set here alone.
 * Each source's dc level equals its level at the start of the transient, so
 * the first operating point has the pixel in reset and the amplifiers in
 * autozero, and .control sets it for the operating point of each state.
+.param row_start = 10u
+.param cycle_a   = 5
+.param cycle_s   = 12
+.param az_open   = {row_start + (cycle_a - 0.5) * period}
+.param sin_open  = {row_start + (cycle_s - 0.5) * period}
+.param tx_start  = {row_start + cycle_a * period}
+.param conv_start = {row_start + cycle_s * period}
+.param conv_end  = {conv_start + 4 * period}
+
+* States are read 100 ns into a clock phase: autozero and transfer just
+* before az and sin open, and p1 and p2 in the third conversion cycle.
+.csparam read_az       = {az_open - 25n}
+.csparam read_transfer = {sin_open - 25n}
+.csparam read_p1       = {conv_start + 2 * period + 100n}
+.csparam read_p2       = {conv_start + 2 * period + 225n}
+.csparam run_end       = {conv_end}
+
 .subckt phase in out outb vdd
 xa in   0 0 vdd vdd outb sky130_fd_sc_hd__inv_2
 xb outb 0 0 vdd vdd out  sky130_fd_sc_hd__inv_2
 .ends
-vrowrst  rowrst_s  0  dc {vdd} pwl(0 {vdd} 1u {vdd} 1.0005u 0 10u 0 10.0005u {vdd} 10.75u {vdd} 10.7505u 0)
-vrowtx   rowtx_s   0  dc 0 pwl(0 0 11.25u 0 11.2505u {vdd} 12.5u {vdd} 12.5005u 0)
-vaz      az_s      0  dc {vdd} pwl(0 {vdd} 11.125u {vdd} 11.1255u 0)
-vsin     sin_s     0  dc {vdd} pwl(0 {vdd} 12.875u {vdd} 12.8755u 0)
-vrst     rst_s     0  dc {vdd} pwl(0 {vdd} 13u {vdd} 13.0005u 0 14u 0 14.0005u {vdd})
+vrowrst  rowrst_s  0  dc {vdd} pwl(0 {vdd} 1u {vdd} 1.0005u 0 {row_start} 0 {row_start+0.5n} {vdd}
++                                  {row_start+3*period} {vdd} {row_start+3*period+0.5n} 0)
+vrowtx   rowtx_s   0  dc 0 pwl(0 0 {tx_start} 0 {tx_start+0.5n} {vdd} {tx_start+5*period} {vdd} {tx_start+5*period+0.5n} 0)
+vaz      az_s      0  dc {vdd} pwl(0 {vdd} {az_open} {vdd} {az_open+0.5n} 0)
+vsin     sin_s     0  dc {vdd} pwl(0 {vdd} {sin_open} {vdd} {sin_open+0.5n} 0)
+vrst     rst_s     0  dc {vdd} pwl(0 {vdd} {conv_start} {vdd} {conv_start+0.5n} 0 {conv_end} 0 {conv_end+0.5n} {vdd})
 vc1      c1_s      0  dc {vdd} pulse({vdd} 0 118n 0.3n 0.3n 136.4n {period})
 vc2      c2_s      0  dc 0 pulse(0 {vdd} 131n 0.3n 0.3n 112n {period})
-vp1      p1_s      0  dc 0 pulse(0 {vdd} 13.005u 0.3n 0.3n 113n {period} 4)
-vp1d     p1d_s     0  dc 0 pulse(0 {vdd} 13.005u 0.3n 0.3n 115n {period} 4)
-vp2      p2_s      0  dc 0 pulse(0 {vdd} 13.131u 0.3n 0.3n 112n {period} 4)
-vp2d     p2d_s     0  dc 0 pulse(0 {vdd} 13.131u 0.3n 0.3n 114n {period} 4)
-vq       q_s       0  dc 0 pulse(0 {vdd} 13.255u 0.3n 0.3n 249n 500n 2)
-vhalf    half_s    0  dc 0 pwl(0 0 13u 0 13.0005u {vdd} 13.25u {vdd} 13.2505u 0)
+vp1      p1_s      0  dc 0 pulse(0 {vdd} {conv_start+5n} 0.3n 0.3n 113n {period} 4)
+vp1d     p1d_s     0  dc 0 pulse(0 {vdd} {conv_start+5n} 0.3n 0.3n 115n {period} 4)
+vp2      p2_s      0  dc 0 pulse(0 {vdd} {conv_start+131n} 0.3n 0.3n 112n {period} 4)
+vp2d     p2d_s     0  dc 0 pulse(0 {vdd} {conv_start+131n} 0.3n 0.3n 114n {period} 4)
+vq       q_s       0  dc 0 pulse(0 {vdd} {conv_start+255n} 0.3n 0.3n 249n {2*period} 2)
+vhalf    half_s    0  dc 0 pwl(0 0 {conv_start} 0 {conv_start+0.5n} {vdd} {conv_start+period} {vdd} {conv_start+period+0.5n} 0)
 xrowrst  rowrst_s  rowrst  rowrst_b  vdd phase
 xrowtx   rowtx_s   rowtx   rowtx_b   vdd phase
 xaz      az_s      az      azb       vdd phase

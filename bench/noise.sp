@@ -1,4 +1,4 @@
-* noise.sp: .noise of the CDS amplifier, line and integrator in their states
+* noise.sp: .noise of the CDS and integrator capacitor voltages in their states
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench/sources.spice
 .include bench/pixel.spice
@@ -15,6 +15,21 @@
 vnoise_in  noise_in  0  dc 0 ac 1
 rnoise_in  noise_in  0  1k
 
+* ---------------------------------------------------------------- frozen voltages
+* Bench-only behavioural sources, which are noiseless in .noise, form the
+* differential voltages that each opening switch freezes. At az release the
+* held output takes r vCin - vCf, at sin release -r vCin, with vCin across Cin
+* (ap to sump) and vCf across Cf (sump to bp). The integrator moves Cs times
+* the mean voltage across its two Cs units at the end of p1, less that at the
+* end of p2. r = Cin/Cf, which are the same MIM units.
+.param cds_ratio = 1
+.csparam cds_ratio = {cds_ratio}
+bfrozen_az   frozen_az   0  V = {cds_ratio} * (v(xcds.ap, xcds.sump) - v(xcds.an, xcds.sumn))
++                                 - (v(xcds.sump, xcds.bp) - v(xcds.sumn, xcds.bn))
+bfrozen_cin  frozen_cin  0  V = v(xcds.ap, xcds.sump) - v(xcds.an, xcds.sumn)
+bfrozen_cs   frozen_cs   0  V = (v(xint.la_p, xint.ra_p) + v(xint.lb_p, xint.rb_p)
++                                 - v(xint.la_n, xint.ra_n) - v(xint.lb_n, xint.rb_n)) / 2
+
 .control
 set num_threads=1
 option method=gear
@@ -26,18 +41,22 @@ set refs  = ( cdsp cdsn cds_cm 0 0 intp intn int_cm 0 0 0 0 0 0 0 0 0 0 0 )
 set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 1 1 1 )
 
 * ---------------------------------------------------------------- states
-* autozero for the OTA noise frozen at az release, transfer for that frozen at
-* sin release and for the line, and integrator p2 for the integrator.
-set states = ( az transfer hold_free )
-set times  = ( 11.1u 12.85u 13.725u )
+set states  = ( az transfer p1 p2 )
+set outputs = ( frozen_az frozen_cin frozen_cs frozen_cs )
+let read_times = vector(4)
+let read_times[0] = read_az
+let read_times[1] = read_transfer
+let read_times[2] = read_p1
+let read_times[3] = read_p2
 
-tran 10n 14u
+echo "noise_ratio $&cds_ratio"
+tran 10n $&run_end
 set tranplot = $curplot
 
-foreach state 1 2 3
+foreach state 1 2 3 4
   setplot $tranplot
   set name = $states[$state]
-  set at = $times[$state]
+  let at = read_times[$state - 1]
   let supply = v(vdd)[length(v(vdd)) - 1]
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     if $fixed[$k] = 1
@@ -45,10 +64,11 @@ foreach state 1 2 3
     else
       let offset = v({$refs[$k]}) - v({$nodes[$k]})
     end
-    meas tran held find offset at=$at
+    meas tran held find offset at=$&at
     alter v.xh_{$holds[$k]}.vhold dc = $&held
   end
 
+* control levels of the state
   alter vrowrst dc = 0
   alter vrowtx dc = 0
   alter vq dc = 0
@@ -74,6 +94,11 @@ foreach state 1 2 3
     alter vc1 dc = $&supply
   end
   if $state = 3
+    alter vc1 dc = $&supply
+    alter vp1 dc = $&supply
+    alter vp1d dc = $&supply
+  end
+  if $state = 4
     alter vc2 dc = $&supply
     alter vp2 dc = $&supply
     alter vp2d dc = $&supply
@@ -85,36 +110,22 @@ foreach state 1 2 3
 
   op
   let op_cm_error = ((v(cdsp) + v(cdsn)) / 2 - v(vcm)) * 1e3
+  let op_int_cm_error = ((v(intp) + v(intn)) / 2 - v(vcm)) * 1e3
   echo "state {$name}"
   echo "op_cm_error_mv = $&op_cm_error"
+  echo "op_int_cm_error_mv = $&op_int_cm_error"
 
-* Each .noise prints every device's integrated noise, from 1 Hz to 10 GHz, under
-* a section line that the post-processing reads. The CDS states are read at the
-* summing nodes, whose level Cf and Cin keep when az and sin open.
-  if $state = 1
-    echo "noise_section az"
-    noise v(xcds.sump,xcds.sumn) vnoise_in dec 20 1 10g 1
-    print all
-  end
-  if $state = 2
-    echo "noise_section transfer"
-    noise v(xcds.sump,xcds.sumn) vnoise_in dec 20 1 10g 1
-    print all
-    echo "noise_section line"
-    noise v(pix) vnoise_in dec 20 1 10g 1
-    print all
-  end
-  if $state = 3
-    echo "noise_section integrator"
-    noise v(intp,intn) vnoise_in dec 20 1 10g 1
-    print all
-  end
-  echo "noise_section end"
+* Every device's integrated noise, 1 Hz to 10 GHz, goes to a file of its own,
+* because the log's "name = value" lines are read as figures.
+  noise v({$outputs[$state]}) vnoise_in dec 20 1 10g 1
+  print all > noise_{$name}.txt
 
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     alter r.xh_{$holds[$k]}.rhold = 1e13
     alter l.xh_{$holds[$k]}.lhold = 1n
   end
 end
+echo "noise_done"
+rusage all
 .endc
 .end

@@ -28,7 +28,11 @@ set fixed = ( 0 0 0 1 1 0 0 0 1 1 1 1 1 1 1 1 1 1 1 )
 * autozero, transfer, and hold with the integrator sampling (p1) and not (p2),
 * each read 100 ns into its clock phase.
 set states = ( az transfer hold_cs hold_free )
-set times  = ( 11.1u 12.85u 13.6u 13.725u )
+let read_times = vector(4)
+let read_times[0] = read_az
+let read_times[1] = read_transfer
+let read_times[2] = read_p1
+let read_times[3] = read_p2
 set levels = ( 0 0.5 1 )
 set level_names = ( zero half full )
 
@@ -41,7 +45,7 @@ foreach level 1 2 3
   foreach state 1 2 3 4
     setplot $tranplot
     set name = {$states[$state]}_{$level_names[$level]}
-    set at = $times[$state]
+    let at = read_times[$state - 1]
     let supply = v(vdd)[length(v(vdd)) - 1]
 
 * settled offsets of every held node from the node that drives it
@@ -51,7 +55,7 @@ foreach level 1 2 3
       else
         let offset = v({$refs[$k]}) - v({$nodes[$k]})
       end
-      meas tran held find offset at=$at
+      meas tran held find offset at=$&at
       alter v.xh_{$holds[$k]}.vhold dc = $&held
     end
 
@@ -165,5 +169,6 @@ foreach level 1 2 3
   end
   destroy $tranplot
 end
+rusage all
 .endc
 .end

@@ -21,9 +21,9 @@ XM9 vcn vcn vcs vss sky130_fd_pr__nfet_01v8 L=2.8 W=0.42 nf=1 ad=0.1218 as=0.121
 + sd=0 mult=1 m=1
 XM10 vcs vcs vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0
 + sd=0 mult=1 m=1
-XM11 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+XM11 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0
 + mult=1 m=1
-XM12 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+XM12 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0
 + mult=1 m=1
 XM13 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1

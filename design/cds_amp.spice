@@ -33,8 +33,8 @@ XM_fb_np outp azb bp vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=
 + mult=1 m=1
 XM_fb_pp outp az bp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 + mult=1 m=1
-C_w_ap ap vss 75f m=1
-C_w_bp bp vss 75f m=1
+C_w_ap ap vss 110f m=1
+C_w_bp bp vss 110f m=1
 C_w_sump sump vss 10f m=1
 XM_sin_nn vcm sin an vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 + mult=1 m=1
@@ -68,8 +68,18 @@ XM_fb_nn outn azb bn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=
 + mult=1 m=1
 XM_fb_pn outn az bn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 + mult=1 m=1
-C_w_an an vss 75f m=1
-C_w_bn bn vss 75f m=1
+C_w_an an vss 110f m=1
+C_w_bn bn vss 110f m=1
 C_w_sumn sumn vss 10f m=1
 x_ota sumn sump outp outn vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd vss ota
+XC_inp4 sump ap sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_fp4 sump bp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_inp5 sump ap sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_fp5 sump bp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_inn4 sumn an sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_fn4 sumn bn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_inn5 sumn an sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_fn5 sumn bn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC_lp outp vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC_ln outn vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .ends

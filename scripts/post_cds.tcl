@@ -19,11 +19,11 @@ foreach level $levels {
 # The droop of the held output over the 256 us of a 1024-cycle conversion comes
 # from the dc leakage that the holding paths supply in the two hold states; a
 # transient's slope over a few microseconds is no measure of picoamperes, as
-# its integration error is larger. Cf is four 22.4 um cap_mim_m3_1 units,
-# 4.01 pF, and an input plate carries about 80 fF besides Cin.
+# its integration error is larger. Cf is six 22.4 um cap_mim_m3_1 units,
+# 6.02 pF, and an input plate carries about 115 fF besides Cin.
 set conversion_hold 256e-6
-set cf 4.01e-12
-set plate_share [expr {4.01 / (4.01 + 0.08)}]
+set cf 6.02e-12
+set plate_share [expr {6.02 / (6.02 + 0.115)}]
 
 if {[catch {
     set results [measure::loop_states $folder $states 20.0]

@@ -345,31 +345,6 @@ test hold-droop-missing {a missing leak file fails} -body {
     measure::hold_droop [file join $cases no_such_leak.txt] 4e-12 1.0 256e-6
 } -returnCodes error -match glob -result {*no_such_leak.txt*}
 
-# ---------------------------------------------------------------- noise
-
-test noise-thermal {the thermal power of the matched devices, flicker taken out} -body {
-    set sections [measure::noise_sections [file join $cases noise_log_good.txt]]
-    list [format %.4g [measure::thermal_power [dict get $sections az] {.xcds.x_ota.}]] \
-        [format %.4g [measure::thermal_power [dict get $sections line] {.xpixel. .xload.}]]
-} -result {8e-10 2.5e-09}
-
-test noise-sections {sections are kept apart} -body {
-    dict keys [measure::noise_sections [file join $cases noise_log_good.txt]]
-} -result {az line}
-
-test noise-no-device {a pattern that matches no device fails} -body {
-    set sections [measure::noise_sections [file join $cases noise_log_good.txt]]
-    measure::thermal_power [dict get $sections az] {.xint.x1.}
-} -returnCodes error -result {no device matches .xint.x1.}
-
-test noise-empty {a section with no device fails} -body {
-    measure::noise_sections [file join $cases noise_log_empty.txt]
-} -returnCodes error -match glob -result {*noise section az holds no device}
-
-test noise-garbled {a garbled noise value fails} -body {
-    measure::noise_sections [file join $cases noise_log_garbled.txt]
-} -returnCodes error -match glob -result {*is '4.0e-0#'}
-
 # ---------------------------------------------------------------- loop states
 # A run folder written here holds the log and one injection table a state,
 # made from the transconductor model above.

@@ -109,5 +109,6 @@ echo "line_ua = $&line_ua"
 echo "ripple_vbn_mv = $&ripple_vbn_mv"
 echo "ripple_vcp_mv = $&ripple_vcp_mv"
 echo "settle_us = $bias_settle_us"
+rusage all
 .endc
 .end

@@ -155,4 +155,10 @@ bbusy   busy  0 V = 0.25 * (1 + tanh((v(track) - 0.3m) / 10u))
 
 .meas tran dark_v       param='vdd - vrst_50'
 .meas tran idd_ua       param='-icds * 1e6'
+
+* ---------------------------------------------------------------- run
+.control
+run
+rusage all
+.endc
 .end

@@ -15,4 +15,10 @@ xdut    pix  vbl 0 csload
 .dc vpix 0.3 1.4 0.01
 .meas dc line_dark_ua  find par('-i(vpix)*1e6') at={vdd-0.7}
 .meas dc line_full_ua  find par('-i(vpix)*1e6') at={vdd-1.3}
+
+* ---------------------------------------------------------------- run
+.control
+run
+rusage all
+.endc
 .end

@@ -420,5 +420,6 @@ echo "vin_cm_v = $vin_cm_v"
 echo "startup_us = $settle_us"
 echo "kick_mv = $kick_mv"
 echo "cm_recovery_us = $recovery_us"
+rusage all
 .endc
 .end

@@ -18,7 +18,7 @@ T {2/8 NMOS unit of the OTA, 0.5 uA} 900 525 0 0 0.2 0.2 {}
 T {0.42/2.8, cascode replica} 1140 525 0 0 0.2 0.2 {}
 T {wide lvt, puts the sink drains near 0.3 V} 1140 765 0 0 0.2 0.2 {}
 T {PMOS diodes} 1640 -120 0 0 0.3 0.3 {}
-T {two 3/4 units, 1 uA, so vbp follows a 5 us ramp} 1620 45 0 0 0.2 0.2 {}
+T {two 1.5/6 units as the OTA sources, 1 uA, so vbp follows a 5 us ramp} 1620 45 0 0 0.2 0.2 {}
 T {as M11} 1860 45 0 0 0.2 0.2 {}
 T {lvt 0.42/10, top source Vsd near 0.3 V} 2100 45 0 0 0.2 0.2 {}
 T {two 2/8 units, 1 uA} 1620 525 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ T {L = 20, about 0.2 uA} 2100 525 0 0 0.2 0.2 {}
 T {decoupling} -40 1040 0 0 0.3 0.3 {}
 T {200 fF, cascode gate} 180 1245 0 0 0.2 0.2 {}
 T {200 fF, cascode gate} 420 1245 0 0 0.2 0.2 {}
-T {vbp has no capacitor: the OTA gates give it about 4 pF to vdd.} -40 1440 0 0 0.2 0.2 {}
+T {vbp has no capacitor: the OTA gates give it about 3 pF to vdd.} -40 1440 0 0 0.2 0.2 {}
 T {estimated wire load} 900 1245 0 0 0.2 0.2 {}
 T {estimated wire load} 1140 1245 0 0 0.2 0.2 {}
 T {estimated wire load} 1380 1245 0 0 0.2 0.2 {}
@@ -233,15 +233,15 @@ C {devices/lab_pin.sym} 1180 720 0 0 {name=l38 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 720 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=M11
-L=4
-W=3
-nf=2
+L=6
+W=1.5
+nf=1
 mult=1
 ad=0.435
-as=0.87
+as=0.435
 pd=3.58
-ps=7.16
-nrd=0.0967 nrs=0.0967
+ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -251,15 +251,15 @@ C {devices/lab_pin.sym} 1660 0 0 0 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M12
-L=4
-W=3
-nf=2
+L=6
+W=1.5
+nf=1
 mult=1
 ad=0.435
-as=0.87
+as=0.435
 pd=3.58
-ps=7.16
-nrd=0.0967 nrs=0.0967
+ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

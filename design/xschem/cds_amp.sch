@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 440 -270 0 0 {name=l30 sig_type=std_logic lab=ap}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -140 0 0 {name=C_fp3 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l31 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 440 -110 0 0 {name=l32 sig_type=std_logic lab=bp}
-T {Cin, four 1 pF units, 4 pF for 70 uV of kT/C} 200 -380 0 0 0.25 0.25 {}
-T {Cf, four units as Cin for unity gain} 200 -80 0 0 0.25 0.25 {}
+T {Cin, six 1 pF units, 6 pF against the OTA noise in az} 200 -380 0 0 0.25 0.25 {}
+T {Cf, six units as Cin for unity gain} 200 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M_az_np
 L=0.35
 W=2
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 1220 60 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {twice the n width} 1260 40 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1700 -300 0 0 {name=C_w_ap
 m=1
-value=75f
+value=110f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 -330 0 0 {name=l65 sig_type=std_logic lab=ap}
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 1700 -270 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {estimated wire and bottom-plate load} 1720 -310 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1700 -140 0 0 {name=C_w_bp
 m=1
-value=75f
+value=110f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 -170 0 0 {name=l67 sig_type=std_logic lab=bp}
@@ -403,8 +403,8 @@ C {devices/lab_pin.sym} 440 730 0 0 {name=l100 sig_type=std_logic lab=an}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 860 0 0 {name=C_fn3 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 830 0 0 {name=l101 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 440 890 0 0 {name=l102 sig_type=std_logic lab=bn}
-T {Cin, four 1 pF units, 4 pF for 70 uV of kT/C} 200 620 0 0 0.25 0.25 {}
-T {Cf, four units as Cin for unity gain} 200 920 0 0 0.25 0.25 {}
+T {Cin, six 1 pF units, 6 pF against the OTA noise in az} 200 620 0 0 0.25 0.25 {}
+T {Cf, six units as Cin for unity gain} 200 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=M_az_nn
 L=0.35
 W=2
@@ -559,7 +559,7 @@ C {devices/lab_pin.sym} 1220 1060 0 0 {name=l134 sig_type=std_logic lab=vdd}
 T {twice the n width} 1260 1040 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1700 700 0 0 {name=C_w_an
 m=1
-value=75f
+value=110f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 670 0 0 {name=l135 sig_type=std_logic lab=an}
@@ -567,7 +567,7 @@ C {devices/lab_pin.sym} 1700 730 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {estimated wire and bottom-plate load} 1720 690 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1700 860 0 0 {name=C_w_bn
 m=1
-value=75f
+value=110f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 830 0 0 {name=l137 sig_type=std_logic lab=bn}
@@ -598,3 +598,35 @@ C {devices/lab_pin.sym} 2220 460 0 0 {name=l153 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2220 480 0 0 {name=l154 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 500 0 0 {name=l155 sig_type=std_logic lab=vss}
 T {line side on inn, so outp - outn = Vrst - Vsig} 2240 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -300 0 0 {name=C_inp4 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -330 0 0 {name=l157 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 520 -270 0 0 {name=l158 sig_type=std_logic lab=ap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -140 0 0 {name=C_fp4 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -170 0 0 {name=l159 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 520 -110 0 0 {name=l160 sig_type=std_logic lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C_inp5 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l161 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=l162 sig_type=std_logic lab=ap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -140 0 0 {name=C_fp5 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -170 0 0 {name=l163 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 600 -110 0 0 {name=l164 sig_type=std_logic lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 700 0 0 {name=C_inn4 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l165 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 520 730 0 0 {name=l166 sig_type=std_logic lab=an}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 860 0 0 {name=C_fn4 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 830 0 0 {name=l167 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 520 890 0 0 {name=l168 sig_type=std_logic lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 700 0 0 {name=C_inn5 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 670 0 0 {name=l169 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 600 730 0 0 {name=l170 sig_type=std_logic lab=an}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 860 0 0 {name=C_fn5 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l171 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 600 890 0 0 {name=l172 sig_type=std_logic lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 0 0 {name=C_lp model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -330 0 0 {name=l173 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1900 -270 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {2 pF load: the OTA output pole sets the noise bandwidth} 1940 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 700 0 0 {name=C_ln model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 670 0 0 {name=l175 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1900 730 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {as C_lp} 1940 680 0 0 0.25 0.25 {}

@@ -8,22 +8,18 @@ T {ota.sch: folded-cascode OTA with switched-capacitor CMFB} -600 -480 0 0 0.4 0
 T {core} -40 -120 0 0 0.3 0.3 {}
 T {60 um2 lvt for 0.7 mV pair offset, L = 2 for fold-node ro} -60 245 0 0 0.2 0.2 {}
 T {as M1} 340 245 0 0 0.2 0.2 {}
-T {lvt 32/1, low vdsat for 1.05 V out, fold pole above 60 MHz} -60 45 0 0 0.2 0.2 {}
+T {lvt 16/1, low vdsat for 1.05 V out at 2 uA} -60 45 0 0 0.2 0.2 {}
 T {as M3} 340 45 0 0 0.2 0.2 {}
 T {4/1, vdsat 0.1 V for 0.55 V out} 740 45 0 0 0.2 0.2 {}
 T {as M5} 1140 45 0 0 0.2 0.2 {}
 T {top sources, side n} -40 500 0 0 0.3 0.3 {}
-T {16 units of 3/4, 8 uA, 192 um2 for 0.4 mV input-referred} 700 505 0 0 0.2 0.2 {}
+T {14 units of 1.5/6, 7 uA, 1.4 times an input device: gm about half the input pair's} 700 505 0 0 0.2 0.2 {}
 T {top sources, side p} -40 1050 0 0 0.3 0.3 {}
 T {as side n} 700 1055 0 0 0.2 0.2 {}
 T {tail} -40 1600 0 0 0.3 0.3 {}
-T {14 units of 2/8, 7 uA, 3.5 uA per input device} 700 1605 0 0 0.2 0.2 {}
-T {fixed sinks, side n} -40 2150 0 0 0.3 0.3 {}
-T {one unit of 2/8 on vbn, 0.5 uA} 700 2155 0 0 0.2 0.2 {}
-T {fixed sinks, side p} -40 2500 0 0 0.3 0.3 {}
-T {as side n} 700 2505 0 0 0.2 0.2 {}
+T {20 units of 2/8, 10 uA, 5 uA per input device} 700 1605 0 0 0.2 0.2 {}
 T {CMFB sinks, side n} -40 2850 0 0 0.3 0.3 {}
-T {8 units of 1/4 on cmfb, 4 uA: 32 um2 for 0.35 mV offset, 170 fF of gate} 700 2855 0 0 0.2 0.2 {}
+T {4 units of 1/8 on cmfb, 2 uA: long channel for low gm, 32 um2, about 170 fF of gate} 700 2855 0 0 0.2 0.2 {}
 T {CMFB sinks, side p} -40 3200 0 0 0.3 0.3 {}
 T {as side n} 700 3205 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB} 1860 -120 0 0 0.3 0.3 {}
@@ -107,14 +103,14 @@ C {devices/lab_pin.sym} 420 230 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3
 L=1
-W=32
-nf=4
+W=16
+nf=2
 mult=1
-ad=4.64
-as=6.96
-pd=33.16
-ps=49.74
-nrd=0.0091 nrs=0.0091
+ad=2.32
+as=4.64
+pd=16.58
+ps=33.16
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -125,14 +121,14 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4
 L=1
-W=32
-nf=4
+W=16
+nf=2
 mult=1
-ad=4.64
-as=6.96
-pd=33.16
-ps=49.74
-nrd=0.0091 nrs=0.0091
+ad=2.32
+as=4.64
+pd=16.58
+ps=33.16
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -178,15 +174,15 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 sig_type=std_logic lab=sinkp}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M7
-L=4
-W=3
-nf=2
-mult=16
+L=6
+W=1.5
+nf=1
+mult=14
 ad=0.435
-as=0.87
+as=0.435
 pd=3.58
-ps=7.16
-nrd=0.0967 nrs=0.0967
+ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -196,15 +192,15 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=M23
-L=4
-W=3
-nf=2
-mult=16
+L=6
+W=1.5
+nf=1
+mult=14
 ad=0.435
-as=0.87
+as=0.435
 pd=3.58
-ps=7.16
-nrd=0.0967 nrs=0.0967
+ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -217,7 +213,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M39
 L=8
 W=2
 nf=1
-mult=14
+mult=20
 ad=0.58
 as=0.58
 pd=4.58
@@ -231,47 +227,11 @@ C {devices/lab_pin.sym} 20 1670 0 1 {name=l153 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l154 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M53
-L=8
-W=2
-nf=1
-mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2220 0 1 {name=l209 sig_type=std_logic lab=sinkn}
-C {devices/lab_pin.sym} -20 2250 0 0 {name=l210 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 2280 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 2250 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M57
-L=8
-W=2
-nf=1
-mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l225 sig_type=std_logic lab=sinkp}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l226 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=l227 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2950 0 0 {name=M61
-L=4
+L=8
 W=1
 nf=1
-mult=8
+mult=4
 ad=0.29
 as=0.29
 pd=2.58
@@ -286,10 +246,10 @@ C {devices/lab_pin.sym} -20 2950 0 0 {name=l242 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 2980 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2950 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=M66
-L=4
+L=8
 W=1
 nf=1
-mult=8
+mult=4
 ad=0.29
 as=0.29
 pd=2.58
@@ -612,25 +572,24 @@ C {devices/lab_pin.sym} 2200 880 0 1 {name=l360 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2500 850 0 0 {name=C7 m=1 value=3f}
 C {devices/lab_pin.sym} 2500 820 0 1 {name=l361 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2500 880 0 1 {name=l362 sig_type=std_logic lab=vss}
-T {A copy of one output branch at an eighth of its current, with a CMFB unit as its diode.
+T {A copy of one output branch at half its current, with two CMFB units as its diode.
 cmref is the gate voltage at which the CMFB sinks balance the other currents
 at the nominal output common mode, over process, supply and temperature.} 1860 1180 0 0 0.2 0.2 {}
 T {2 units as M7, 1 uA} 1840 1345 0 0 0.2 0.2 {}
 T {lvt 7/1 at the current density of M3} 2140 1345 0 0 0.2 0.2 {}
 T {0.9/1 at the current density of M5} 2440 1345 0 0 0.2 0.2 {}
-T {one unit as M53, for the tail and fixed sink} 1840 1645 0 0 0.2 0.2 {}
-T {one unit of M61, takes the rest} 2140 1645 0 0 0.2 0.2 {}
+T {two units as M61, 0.5 uA each} 2140 1645 0 0 0.2 0.2 {}
 T {7x7, holds cmref through the refresh} 2440 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=M87
-L=4
-W=3
-nf=2
+L=6
+W=1.5
+nf=1
 mult=2
 ad=0.435
-as=0.87
+as=0.435
 pd=3.58
-ps=7.16
-nrd=0.0967 nrs=0.0967
+ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -675,29 +634,11 @@ C {devices/lab_pin.sym} 2520 1270 0 1 {name=l371 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 2480 1300 0 0 {name=l372 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 2520 1330 0 1 {name=l373 sig_type=std_logic lab=cmref_sink}
 C {devices/lab_pin.sym} 2520 1300 0 1 {name=l374 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1600 0 0 {name=M90
-L=8
-W=2
-nf=1
-mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 1570 0 1 {name=l375 sig_type=std_logic lab=cmref_sink}
-C {devices/lab_pin.sym} 1880 1600 0 0 {name=l376 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1920 1630 0 1 {name=l377 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 1600 0 1 {name=l378 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=M91
-L=4
+L=8
 W=1
 nf=1
-mult=1
+mult=2
 ad=0.29
 as=0.29
 pd=2.58
