@@ -32,7 +32,9 @@ bfrozen_cs   frozen_cs   0  V = (v(xint.la_p, xint.ra_p) + v(xint.lb_p, xint.rb_
 
 .control
 set num_threads=1
-option method=gear
+* The operating points of the held states can need more than the default 100
+* iterations, and .noise takes its own.
+option method=gear itl1=1000 noopiter
 
 * ---------------------------------------------------------------- holding paths
 set holds = ( csp csn ccm cap can isp isn icm lap rap lbp rbp lan ran lbn rbn fd cq cqb )

@@ -80,6 +80,6 @@ XC_inn4 sumn an sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 XC_fn4 sumn bn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 XC_inn5 sumn an sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 XC_fn5 sumn bn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-XC_lp outp vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-XC_ln outn vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC_ld0 outp outn sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+XC_ld1 outn outp sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 .ends

@@ -19,9 +19,9 @@ XM23 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=1.5 nf=1 ad=0.435 as=0.435 
 + sd=0 mult=14 m=14
 XM39 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=20 m=20
-XM61 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XM61 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=4 m=4
-XM66 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XM66 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=4 m=4
 XC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 XC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
@@ -68,7 +68,7 @@ XM88 cmref vcp cmref_fold vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7 nf=1 ad=2.03 a
 + sa=0 sb=0 sd=0 mult=1 m=1
 XM89 cmref vcn cmref_sink vss sky130_fd_pr__nfet_01v8 L=1 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0
 + sb=0 sd=0 mult=1 m=1
-XM91 cmref_sink cmref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0
+XM91 cmref_sink cmref vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0
 + sd=0 mult=2 m=2
 XC10 cmref vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 C11 cmref vss 3f m=1

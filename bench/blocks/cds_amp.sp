@@ -156,9 +156,8 @@ bbusy   busy  0 V = 0.25 * (1 + tanh((v(track) - 0.3m) / 10u))
 .meas tran dark_v       param='vdd - vrst_50'
 .meas tran idd_ua       param='-icds * 1e6'
 
-* ---------------------------------------------------------------- run
+* ---------------------------------------------------------------- CPU time
 .control
-run
 rusage all
 .endc
 .end

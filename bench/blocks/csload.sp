@@ -16,9 +16,8 @@ xdut    pix  vbl 0 csload
 .meas dc line_dark_ua  find par('-i(vpix)*1e6') at={vdd-0.7}
 .meas dc line_full_ua  find par('-i(vpix)*1e6') at={vdd-1.3}
 
-* ---------------------------------------------------------------- run
+* ---------------------------------------------------------------- CPU time
 .control
-run
 rusage all
 .endc
 .end

@@ -622,11 +622,12 @@ C {devices/lab_pin.sym} 600 730 0 0 {name=l170 sig_type=std_logic lab=an}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 860 0 0 {name=C_fn5 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l171 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 600 890 0 0 {name=l172 sig_type=std_logic lab=bn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 0 0 {name=C_lp model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 0 0 {name=C_ld0 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -330 0 0 {name=l173 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {2 pF load: the OTA output pole sets the noise bandwidth} 1940 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 700 0 0 {name=C_ln model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -270 0 0 {name=l174 sig_type=std_logic lab=outn}
+T {1 pF between the outputs in two opposed halves: 2 pF a side for the differential noise bandwidth,
+none for the common-mode loop} 1940 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 700 0 0 {name=C_ld1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 670 0 0 {name=l175 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1900 730 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {as C_lp} 1940 680 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1900 730 0 0 {name=l176 sig_type=std_logic lab=outp}
+T {as C_ld0, plates swapped} 1940 680 0 0 0.25 0.25 {}

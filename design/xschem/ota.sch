@@ -19,7 +19,7 @@ T {as side n} 700 1055 0 0 0.2 0.2 {}
 T {tail} -40 1600 0 0 0.3 0.3 {}
 T {20 units of 2/8, 10 uA, 5 uA per input device} 700 1605 0 0 0.2 0.2 {}
 T {CMFB sinks, side n} -40 2850 0 0 0.3 0.3 {}
-T {4 units of 1/8 on cmfb, 2 uA: long channel for low gm, 32 um2, about 170 fF of gate} 700 2855 0 0 0.2 0.2 {}
+T {4 units of 1/4 on cmfb, 2 uA: small gate, so an output step leaves little error on the sense capacitors} 700 2855 0 0 0.2 0.2 {}
 T {CMFB sinks, side p} -40 3200 0 0 0.3 0.3 {}
 T {as side n} 700 3205 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB} 1860 -120 0 0 0.3 0.3 {}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} -20 1700 0 0 {name=l154 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2950 0 0 {name=M61
-L=8
+L=4
 W=1
 nf=1
 mult=4
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} -20 2950 0 0 {name=l242 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 2980 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2950 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=M66
-L=8
+L=4
 W=1
 nf=1
 mult=4
@@ -635,7 +635,7 @@ C {devices/lab_pin.sym} 2480 1300 0 0 {name=l372 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 2520 1330 0 1 {name=l373 sig_type=std_logic lab=cmref_sink}
 C {devices/lab_pin.sym} 2520 1300 0 1 {name=l374 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=M91
-L=8
+L=4
 W=1
 nf=1
 mult=2
