@@ -10,8 +10,10 @@
 .include design/bias.spice
 .include bench/cds_rig.spice
 .param vdd=1.8
-* The options stay in the netlist, as reset drops those set in .control.
-.option method=gear
+* The options stay in the netlist, as reset drops those set in .control. The
+* operating points of the hold states need gmin stepping from the start and
+* more than the default 100 iterations at some corners.
+.option method=gear itl1=1000 noopiter
 
 .control
 set num_threads=1

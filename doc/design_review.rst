@@ -71,6 +71,7 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - The noise bench runs .noise in the autozero and transfer configurations with their freeze gains and adds
        the kT/C terms and the line noise at both sampling edges. Signoff run of 2026-12-22: 304.5 uV rms at
        ss and 85 C against 150, missed and pending; the OTA terms read 205 and 141 uV and the line 152 uV.
+       The estimate and the design were then changed, as S2, S3 and S9 in section 2 tell.
    * - R7
      - The summing nodes and the CMFB control node see only capacitors, so .op sets them by gmin and a failed
        operating point silently becomes a transient one.
@@ -120,3 +121,45 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        84.9 deg at ff_hot, all met. In autozero each OTA input is tied to an output, so the broken loop is
        a follower and its gain figure is no open-loop gain; the gain and margin figures come from the other
        three states, and the autozero margins (94 to 109 deg) are printed beside them.
+
+2. Review of the first cut
+==========================
+
+The first cut was reviewed by running its noise and offset benches and reading their logs, and the revised plan
+was read once more. The findings on the noise estimate and its levers are listed in the following table, with
+the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S2
+     - The OTA's noise factor was about 3, its output saw about 0.2 pF in autozero, and vbl carried the bias
+       diode's noise to the column load (74 uV on the line).
+     - blocking (noise)
+     - A 265 kOhm and 2 pF filter on vbl in csload, folding sources at 1.4 times an input device's current,
+       all of the sink current under CMFB control, a 1 pF load between the CDS outputs, and Cin = Cf = 6 pF.
+     - The noise row at every corner at 85 C, with the largest devices of each term printed by the bench.
+       Runs of 2026-12-22 on this tree (``signoff sim`` at each corner): 107.6 uV at ss_cold and ss_hot,
+       116.2 uV at tt and 124.3 uV at ff_hot, all at 85 C, met; the input pair leads the autozero term and the
+       pixel follower and column load the transfer term.
+   * - S3
+     - The estimate read the line at pix and added the switches' kT/C by hand.
+     - risk (noise, both ways)
+     - .noise of r vCin - vCf in autozero, vCin in transfer and the Cs voltage in p1 and p2, through
+       bench-only behavioural sources, with every device in each run and no kT/C added.
+     - tests/noise.test checks the combination on a hand-written run folder (r = 2, 16 cycles), and a
+       missing, garbled, short or unknown run, which must fail. ``make unit`` passes it.
+   * - S9
+     - PMOS sources at a third of the input's transconductance need about 0.7 V of overdrive, and the
+       sampled noise under a load is F kT/C whatever the current.
+     - risk (noise)
+     - The folding-to-input current ratio is lowered instead (7 uA against 5 uA, sources at about half the
+       input's transconductance), and the current only restores settling.
+     - The noise row, ota_cds and ota_int at every corner. Runs of 2026-12-22: ota_gain_cds at least 68.2 dB, pm_cds_dm 83.4 deg,
+       pm_cds_cm 88.2 deg, ota_gain_int at least 73.0 dB, pm_int_dm 65.0 deg, pm_int_cm 85.9 deg, all met.

@@ -52,6 +52,35 @@ Each failure met while the first cut was built is kept here with its cause and i
    drives 4 uA into vbn and pulls vbp and vcp down until vbn turns its own discharge device on. tb_bias now
    settles in 1.4 us and the start-up bench in 9.9 us at tt.
 
+1.10 Integrator p1 phase margin of 56 degrees
+   The noise work cut the folding sources to 7 uA against 5 uA per input device, so each output branch
+   carries 2 uA and the fold pole fell with the cascode's transconductance. The first long sources, 14 units
+   of 3/12, also put about 50 fF of drain capacitance on each fold node, and ota_int read 56.2 degrees at tt.
+   The source unit is now 1.5/6, with the same gm/Id on a quarter of the area, and ota_int reads 65.7
+   degrees at tt.
+
+1.11 Swing gain of 65.9 dB at ss_hot
+   At 2 uA the PMOS cascode's Vsg fell and the fold nodes with it, by about 40 mV, which squeezed the cascode
+   at 1.05 V of output (tb_ota, input common mode 0.65 V). The cascode went from 32/1 to 16/1, which keeps
+   its current density and the fold level, and tb_ota reads 67.5 dB there.
+
+1.12 Common-mode loop four times slower
+   Three long CMFB units carrying 1.5 uA beside a fixed 0.5 uA sink gave 11 uS of CMFB transconductance
+   against 47 uS before, and the common-mode crossover of tb_ota in CDS tracking fell to 0.33 MHz at ss_hot.
+   The fixed sinks added noise but no control, so the CMFB units now carry the whole 2 uA, and the CMFB
+   reference keeps two units as its diode at 0.5 uA each and no fixed unit.
+
+1.13 Start-up row with no figure at ss_cold
+   With four long CMFB units (1/8) per side and 2 pF of MIM from each CDS output to ground, the CDS output
+   common mode left the 20 mV band at every row start at ss_cold (-99 mV, recovering over about 1.5 us) and
+   was still 40 mV off when the start-up run ended. A common-mode step at the outputs that is faster than the
+   CMFB loop moves charge between the sense capacitors and the CMFB gates, and the refresh needs about four
+   cycles to remove it; a weak CMFB, a large CMFB gate and a common-mode load all make it worse. With 1/4
+   units and the same loads the run still ended 21 mV off. The CMFB units are now 1/4, a quarter of the gate,
+   and the load is 1 pF between the outputs, in two halves with their plates swapped, which gives the same
+   2 pF a side to differential noise and none to the common mode. startup then reads 18.2 to 18.4 us at the
+   four corners.
+
 2. Comparator, clock generator and feedback switches
 ====================================================
 
@@ -197,6 +226,27 @@ Each failure met while the first cut was built is kept here with its cause and i
    with 1 mOhm paths, held the plate and gave -0.11 pA. The droop is now read from that one operating point,
    with its resolution of 0.11 pA, 7 uV of droop over 256 us.
 
+4.15 Noise estimate read the line at pix and added switch kT/C by hand
+   sin freezes the charge on Cin, which is Cin times the voltage across it, and above the OTA's bandwidth the
+   summing node follows pix, so reading pix overstated the line. The hand-added 4kT/Cf and 2kT/Cin ignored
+   the loop around the az switch. The bench now reads, through bench-only behavioural sources, r vCin - vCf
+   in autozero, vCin in transfer and the mean Cs voltage in p1 and p2, with every device of the column in
+   each .noise run. On the first cut's circuit this reads 167.9 uV at ss and 85 C, against 304.5 uV with
+   the old estimate.
+
+4.16 .noise with no operating point at tt
+   The .noise of the p2 state takes its own operating point, which failed at tt after gmin and source
+   stepping (the op just before it had converged), and the transient op then overflowed in the pixel's
+   behavioural source. 1000 iterations (itl1) alone did not cure it, and neither did a lower gmin step
+   count. The noise bench now also starts each operating point from gmin stepping (noopiter), and every
+   state converges at the four corners. ota_cds met the same failure in its hold states at ss_cold once the
+   CMFB units were 1/4 (1.13), and takes the same options.
+
+4.17 Block bench measured twice
+   A .control section with run in a deck of .tran and .meas lines ran the transient a second time in batch
+   mode, and the second set of measures failed. The plain decks end with a .control section that only
+   prints rusage.
+
 5. Open
 =======
 
@@ -205,9 +255,30 @@ Each failure met while the first cut was built is kept here with its cause and i
    91 and 38 uV in the plan. The OTA outputs see little capacitance in autozero and transfer, so its wide-band
    noise is sampled, and vbl carries the bias generator's noise to the column load. Tried with the first
    CMFB, from 324 uV: 3.3 pF on vbl, 277 uV; az switches of 0.42 um, 294 uV; both, 263 uV. Tried with the
-   present one at ss_hot: 2 pF of MIM on each CDS output, 235 uV; that and 3.2 pF on vbl, 202 uV. Neither
-   is in the design yet, as each needs the conversion, start-up and loop rows run again. The noise row is
-   pending.
+   present one at ss_hot: 2 pF of MIM on each CDS output, 235 uV; that and 3.2 pF on vbl, 202 uV.
+
+   With the estimate of 4.15 the first cut reads 167.9 uV at ss and 85 C. Its partition put the CMFB sinks,
+   the PMOS sources and the input pair first in the autozero term (133.4 uV), and the vbl diode first in the
+   transfer term (101.7 uV, 41 uV of it from the diode). The levers were then tried in order, each on top of
+   the last, with the results in the following table (noise bench, uV rms at 85 C, ss unless named).
+
+   ======= =================================================================== =================
+   attempt change                                                              input noise
+   ======= =================================================================== =================
+   1       vbl filter in csload: res_high_po 0.35/285 and 2 pF of MIM          156.9
+   2       5 uA per input device, folding sources of 7 uA (14 units of 3/12),  131.6
+           three CMFB units of 1/12
+   2b      as 2 with 1.5/6 source units and a 16/1 cascode (1.10, 1.11)        135.5, tt 146.3,
+                                                                               ff 156.2
+   3       2 pF of MIM from each CDS output to ground                          121.2, ff 139.2
+   4       Cin = Cf = 6 pF                                                     107.6, tt 115.9,
+                                                                               ff 123.7
+   final   all sink current on four 1/4 CMFB units, and the output load as     107.6, tt 116.2,
+           1 pF between the outputs (1.12, 1.13)                               ff 124.3
+   ======= =================================================================== =================
+
+   Cin = Cf = 5 pF read 129.1 uV at ff. The noise row is met at every corner, within the design aim of
+   135 uV, and ff at 85 C is the worst.
 
 5.2 A 1024-cycle conversion 4.5 counts low at tt
    conv_full counts 400 against 404.53 at 40 % of full scale at tt, against 2 counts. The offset bench shows
@@ -217,3 +288,15 @@ Each failure met while the first cut was built is kept here with its cause and i
    in place of 2 us) moved the CDS offset to -2.3 to -2.5 mV on two samples, so it is not left over from the
    start-up. The CDS block bench, with bench pulse sources for az and sin, reads +0.2 to +0.9 mV at the
    first conversion cycle, so the cause lies in what differs in the column; it is not found yet.
+
+5.3 CDS settling with the noise changes needs later A and S
+   Cin = Cf = 6 pF on a 2 pF line, the 1 pF output load and the 2 uA output branches slow the CDS amplifier.
+   At ss_hot, for a full-scale first row, the differential output is within 50 uV of its settled value at
+   the falling edge of cycle 8 in autozero (76 uV at cycle 7, time constant about 285 ns), and its common
+   mode stays within 2 mV of VCM. In transfer, the error against Vrst - v(pix) is within 50 uV ten cycles
+   after rowtx rises (S - A = 10, 75 uV at 9, tail time constant about 230 ns), and the common mode is
+   within 5 mV from S - A = 5. A common-mode kick of 24 mV at the first p1 recovers with about 76 ns. The
+   sequencer still uses A = 5 and S = 12, with which tb_cds_amp reads -3.9 mV at 95 % at tt and -9.5 mV at
+   ss_hot (-0.14 and -1.2 mV on the first cut). With A = 8 and S = 18 tb_cds_amp reads -0.20, -2.9 and
+   -6.3 mV at 5, 50 and 95 % at ss_hot, of which about -0.6 % is the CDS gain error and about 1 mV a
+   clock-phase ripple of the held output. The noise estimate does not depend on A and S.

@@ -11,10 +11,14 @@
 * ---------------------------------------------------------------- timing
 * Row k starts at t0 + k*trow. The light level steps a microsecond before the
 * next row, and the noise draws change at multiples of trow, both in holds.
-.param tclk  = 250n
-.param t0    = 8u
-.param trow  = 20u
-.param edge  = 0.5n
+* az opens on the falling edge of cycle A (cycle_a) and sin on that of cycle S
+* (cycle_s), as in the sequencer.
+.param tclk    = 250n
+.param t0      = 8u
+.param cycle_a = 5
+.param cycle_s = 12
+.param trow    = {(cycle_s + 68) * tclk}
+.param edge    = 0.5n
 
 * ---------------------------------------------------------------- supplies and references
 vdd     vdd      0        {vdd}
@@ -38,11 +42,11 @@ xdut    pix vcm az azb sin sinb outp outn c1 c1b c2 c2b vbn vbp vcn vcp vdd_cds 
 * ---------------------------------------------------------------- row sequence
 * Levels before the drivers. rowrst, az and sin start high, so the operating
 * point is taken in reset and autozero and the first row gets a long reset.
-vaz     az_l     0  pulse({vdd} 0 {t0+4.5*tclk} {edge} {edge} {trow-4.5*tclk-edge} {trow})
-vsin    sin_l    0  pulse({vdd} 0 {t0+11.5*tclk} {edge} {edge} {trow-11.5*tclk-edge} {trow})
+vaz     az_l     0  pulse({vdd} 0 {t0+(cycle_a-0.5)*tclk} {edge} {edge} {trow-(cycle_a-0.5)*tclk-edge} {trow})
+vsin    sin_l    0  pulse({vdd} 0 {t0+(cycle_s-0.5)*tclk} {edge} {edge} {trow-(cycle_s-0.5)*tclk-edge} {trow})
 vrst    rowrst_l 0  pulse({vdd} 0 {t0+3*tclk} {edge} {edge} {trow-3*tclk-edge} {trow})
-vtx     rowtx_l  0  pulse(0 {vdd} {t0+5*tclk} {edge} {edge} {5*tclk-edge} {trow})
-vconv   conv_l   0  pulse(0 {vdd} {t0+12*tclk} {edge} {edge} {65*tclk-edge} {trow})
+vtx     rowtx_l  0  pulse(0 {vdd} {t0+cycle_a*tclk} {edge} {edge} {5*tclk-edge} {trow})
+vconv   conv_l   0  pulse(0 {vdd} {t0+cycle_s*tclk} {edge} {edge} {65*tclk-edge} {trow})
 
 xaz     az_l     0 0 vdd vdd  az      sky130_fd_sc_hd__buf_2
 xazb    az_l     0 0 vdd vdd  azb     sky130_fd_sc_hd__inv_2
@@ -107,50 +111,50 @@ bbusy   busy  0 V = 0.25 * (1 + tanh((v(track) - 0.3m) / 10u))
 * az and sin edges start, because the switch gates kick the line as soon as
 * they move. The output is read at the end of p1 in the first conversion
 * cycle and again 64 cycles later. settle counts from the rise of rowtx to
-* the last time the tracking error left 0.3 mV, and reads 1625 ns when the
-* error is still above 0.3 mV as sin opens.
-.meas tran vrst_05  find v(pix) at={t0+4.5*tclk}
-.meas tran vsig_05  find v(pix) at={t0+11.5*tclk}
-.meas tran outp_05  find v(outp) at={t0+12.5*tclk-3n}
-.meas tran outn_05  find v(outn) at={t0+12.5*tclk-3n}
-.meas tran endp_05  find v(outp) at={t0+76.5*tclk-3n}
-.meas tran endn_05  find v(outn) at={t0+76.5*tclk-3n}
-.meas tran last_05  when v(busy)=0.5 fall=last from={t0+5*tclk} to={t0+11.5*tclk+5n}
+* the last time the tracking error left 0.3 mV, and reads the whole window
+* when the error is still above 0.3 mV as sin opens.
+.meas tran vrst_05  find v(pix) at={t0+(cycle_a-0.5)*tclk}
+.meas tran vsig_05  find v(pix) at={t0+(cycle_s-0.5)*tclk}
+.meas tran outp_05  find v(outp) at={t0+(cycle_s+0.5)*tclk-3n}
+.meas tran outn_05  find v(outn) at={t0+(cycle_s+0.5)*tclk-3n}
+.meas tran endp_05  find v(outp) at={t0+(cycle_s+64.5)*tclk-3n}
+.meas tran endn_05  find v(outn) at={t0+(cycle_s+64.5)*tclk-3n}
+.meas tran last_05  when v(busy)=0.5 fall=last from={t0+cycle_a*tclk} to={t0+(cycle_s-0.5)*tclk+5n}
 
-.meas tran vrst_50  find v(pix) at={t0+trow+4.5*tclk}
-.meas tran vsig_50  find v(pix) at={t0+trow+11.5*tclk}
-.meas tran outp_50  find v(outp) at={t0+trow+12.5*tclk-3n}
-.meas tran outn_50  find v(outn) at={t0+trow+12.5*tclk-3n}
-.meas tran endp_50  find v(outp) at={t0+trow+76.5*tclk-3n}
-.meas tran endn_50  find v(outn) at={t0+trow+76.5*tclk-3n}
-.meas tran last_50  when v(busy)=0.5 fall=last from={t0+trow+5*tclk} to={t0+trow+11.5*tclk+5n}
+.meas tran vrst_50  find v(pix) at={t0+trow+(cycle_a-0.5)*tclk}
+.meas tran vsig_50  find v(pix) at={t0+trow+(cycle_s-0.5)*tclk}
+.meas tran outp_50  find v(outp) at={t0+trow+(cycle_s+0.5)*tclk-3n}
+.meas tran outn_50  find v(outn) at={t0+trow+(cycle_s+0.5)*tclk-3n}
+.meas tran endp_50  find v(outp) at={t0+trow+(cycle_s+64.5)*tclk-3n}
+.meas tran endn_50  find v(outn) at={t0+trow+(cycle_s+64.5)*tclk-3n}
+.meas tran last_50  when v(busy)=0.5 fall=last from={t0+trow+cycle_a*tclk} to={t0+trow+(cycle_s-0.5)*tclk+5n}
 
-.meas tran vrst_95  find v(pix) at={t0+2*trow+4.5*tclk}
-.meas tran vsig_95  find v(pix) at={t0+2*trow+11.5*tclk}
-.meas tran outp_95  find v(outp) at={t0+2*trow+12.5*tclk-3n}
-.meas tran outn_95  find v(outn) at={t0+2*trow+12.5*tclk-3n}
-.meas tran endp_95  find v(outp) at={t0+2*trow+76.5*tclk-3n}
-.meas tran endn_95  find v(outn) at={t0+2*trow+76.5*tclk-3n}
-.meas tran last_95  when v(busy)=0.5 fall=last from={t0+2*trow+5*tclk} to={t0+2*trow+11.5*tclk+5n}
+.meas tran vrst_95  find v(pix) at={t0+2*trow+(cycle_a-0.5)*tclk}
+.meas tran vsig_95  find v(pix) at={t0+2*trow+(cycle_s-0.5)*tclk}
+.meas tran outp_95  find v(outp) at={t0+2*trow+(cycle_s+0.5)*tclk-3n}
+.meas tran outn_95  find v(outn) at={t0+2*trow+(cycle_s+0.5)*tclk-3n}
+.meas tran endp_95  find v(outp) at={t0+2*trow+(cycle_s+64.5)*tclk-3n}
+.meas tran endn_95  find v(outn) at={t0+2*trow+(cycle_s+64.5)*tclk-3n}
+.meas tran last_95  when v(busy)=0.5 fall=last from={t0+2*trow+cycle_a*tclk} to={t0+2*trow+(cycle_s-0.5)*tclk+5n}
 
 .meas tran icds     avg i(vcds) from={t0+trow} to={t0+2*trow}
 
 .meas tran step_05      param='(vrst_05 - vsig_05) / 0.5'
 .meas tran error_05_mv  param='(outp_05 - outn_05 - vrst_05 + vsig_05) * 1e3'
 .meas tran cm_05_v      param='(outp_05 + outn_05) / 2'
-.meas tran settle_05_ns param='(last_05 - t0 - 5*tclk) * 1e9'
+.meas tran settle_05_ns param='(last_05 - t0 - cycle_a*tclk) * 1e9'
 .meas tran droop_05_mv  param='(endp_05 - endn_05 - outp_05 + outn_05) * 1e3'
 
 .meas tran step_50      param='(vrst_50 - vsig_50) / 0.5'
 .meas tran error_50_mv  param='(outp_50 - outn_50 - vrst_50 + vsig_50) * 1e3'
 .meas tran cm_50_v      param='(outp_50 + outn_50) / 2'
-.meas tran settle_50_ns param='(last_50 - t0 - trow - 5*tclk) * 1e9'
+.meas tran settle_50_ns param='(last_50 - t0 - trow - cycle_a*tclk) * 1e9'
 .meas tran droop_50_mv  param='(endp_50 - endn_50 - outp_50 + outn_50) * 1e3'
 
 .meas tran step_95      param='(vrst_95 - vsig_95) / 0.5'
 .meas tran error_95_mv  param='(outp_95 - outn_95 - vrst_95 + vsig_95) * 1e3'
 .meas tran cm_95_v      param='(outp_95 + outn_95) / 2'
-.meas tran settle_95_ns param='(last_95 - t0 - 2*trow - 5*tclk) * 1e9'
+.meas tran settle_95_ns param='(last_95 - t0 - 2*trow - cycle_a*tclk) * 1e9'
 .meas tran droop_95_mv  param='(endp_95 - endn_95 - outp_95 + outn_95) * 1e3'
 
 .meas tran dark_v       param='vdd - vrst_50'

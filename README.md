@@ -26,25 +26,30 @@ All figures are from the schematic netlists in `design/` (no layout is extracted
 built). Run A is `signoff run signoff/akecds.toml` of 2026-12-22, started 14:01 UTC on this kind of machine;
 run B is `signoff sim signoff/akecds.toml ota_cds --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-22, 15:01 UTC,
 on the same tree with the droop read from one operating point (run A's ota_cds still read it from a second one,
-which gave a false figure at ss_cold, as the design failures tell under 'Hold leakage of 37 uA at ss_cold'). Each figure is the worst over the
-corners that its row names (tt, ss_cold, ss_hot and ff_hot unless the row says otherwise).
+which gave a false figure at ss_cold, as the design failures tell under 'Hold leakage of 37 uA at ss_cold').
+Run C is `signoff sim signoff/akecds.toml BENCH --corner CORNER` of 2026-12-22, 22:30 to 23:40 UTC, one corner
+at a time, for noise, ota_cds, ota_int and startup at the four corners and power at tt, on the tree with the
+noise changes (vbl filter, OTA currents and sinks, CDS output load, Cin = Cf = 6 pF). Runs A and B are of the
+first cut; the conversion and offset rows have not been run again on the present tree, and the sequencer's
+A and S still need setting for it (design failures, Open). Each figure is the worst over the corners that its
+row names (tt, ss_cold, ss_hot and ff_hot unless the row says otherwise).
 
 | row | limit | figure | at | result | run |
 |---|---|---|---|---|---|
 | conversion | -1 to 1 count | -0.43 to +0.54 counts | ff_hot (+0.54) | met | A |
 | conversion_full (tt) | -2 to 2 counts | -4.53 counts (400 against 404.53) | tt | missed, pending | A |
 | conversion_8mhz (stretch) | -1 to 1 count | -4.75 counts | ss_hot | missed | A |
-| ota_gain_cds | at least 66 dB | 67.07 dB | ss_hot, transfer at full scale | met | B |
-| ota_gain_int | at least 66 dB | 71.18 dB | ff_hot | met | A |
-| pm_cds_dm | at least 55 deg | 75.2 deg | ss_cold, hold with Cs disconnected | met | B |
-| pm_cds_cm | at least 55 deg | 84.9 deg | ff_hot | met | B |
-| pm_int_dm | at least 55 deg | 71.6 deg | ff_hot | met | A |
-| pm_int_cm | at least 55 deg | 81.0 deg | ff_hot | met | A |
-| startup | at most 20 us | 18.1 us | ss_hot | met | A |
+| ota_gain_cds | at least 66 dB | 68.25 dB | ss_hot, transfer at full scale | met | C |
+| ota_gain_int | at least 66 dB | 72.98 dB | ss_hot | met | C |
+| pm_cds_dm | at least 55 deg | 83.4 deg | ss_cold, hold with Cs disconnected | met | C |
+| pm_cds_cm | at least 55 deg | 88.2 deg | ff_hot | met | C |
+| pm_int_dm | at least 55 deg | 65.0 deg | ff_hot | met | C |
+| pm_int_cm | at least 55 deg | 85.9 deg | ff_hot | met | C |
+| startup | at most 20 us | 18.4 us | tt and ss_hot | met | C |
 | offset (tt, 24 samples) | sigma at most 2 mV | 1.58 mV sigma (mean -1.84 mV) | tt | met | A |
-| noise (85 C) | at most 150 uV rms | 304.5 uV rms | ss at 85 C | missed, pending | A |
-| power (tt) | at most 120 uW | 81.3 uW | tt | met | A |
-| cds_droop (the project's own) | -0.25 to 0.25 mV | +0.171 mV | ff_hot, zero signal | met | B |
+| noise (85 C) | at most 150 uV rms | 124.3 uV rms | ff at 85 C | met | C |
+| power (tt) | at most 120 uW | 73.8 uW | tt | met | C |
+| cds_droop (the project's own) | -0.25 to 0.25 mV | +0.123 mV | ff_hot, zero signal | met | C |
 | model_agreement, inl, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | not built | | pending | |
 
 The unmet rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI
@@ -62,7 +67,7 @@ printed by the benches.
 | conv_full | tt | 83.3 | 83.3 |
 | ota_cds | 4 corners | 32.6 | 8.5 (ff_hot) |
 | ota_int | 4 corners | 8.2 | 2.2 (ss_cold) |
-| startup | 4 corners | 40.0 | 10.6 (ss_cold) |
+| startup | at most 20 us | 18.4 us | tt and ss_hot | met | C |
 | offset | 24 samples at tt | 116.0 | 6.4 |
 | noise | 4 corners at 85 C | 4.9 | 1.3 |
 | power | tt | 4.8 | 4.8 |
