@@ -299,4 +299,7 @@ Each failure met while the first cut was built is kept here with its cause and i
    sequencer still uses A = 5 and S = 12, with which tb_cds_amp reads -3.9 mV at 95 % at tt and -9.5 mV at
    ss_hot (-0.14 and -1.2 mV on the first cut). With A = 8 and S = 18 tb_cds_amp reads -0.20, -2.9 and
    -6.3 mV at 5, 50 and 95 % at ss_hot, of which about -0.6 % is the CDS gain error and about 1 mV a
-   clock-phase ripple of the held output. The noise estimate does not depend on A and S.
+   clock-phase ripple of the held output. conv at ss_hot, with A = 5 and S = 12, counts 0 against 3.01 at
+   5 % and 58 against 59.23 at 95 %, so the conversion row is missed until A and S move. In its first row
+   the line comes up from 0 V only after rowrst, and the autozero still carries 18 mV when az opens. The
+   noise estimate does not depend on A and S.

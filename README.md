@@ -30,13 +30,14 @@ which gave a false figure at ss_cold, as the design failures tell under 'Hold le
 Run C is `signoff sim signoff/akecds.toml BENCH --corner CORNER` of 2026-12-22, 22:30 to 23:40 UTC, one corner
 at a time, for noise, ota_cds, ota_int and startup at the four corners and power at tt, on the tree with the
 noise changes (vbl filter, OTA currents and sinks, CDS output load, Cin = Cf = 6 pF). Runs A and B are of the
-first cut; the conversion and offset rows have not been run again on the present tree, and the sequencer's
-A and S still need setting for it (design failures, Open). Each figure is the worst over the corners that its
+first cut. Of the conversion benches only conv at ss_hot ran again in run C, and it misses until the
+sequencer's A and S are set for the slower CDS settling (design failures, Open); the offset bench has not run
+again. Each figure is the worst over the corners that its
 row names (tt, ss_cold, ss_hot and ff_hot unless the row says otherwise).
 
 | row | limit | figure | at | result | run |
 |---|---|---|---|---|---|
-| conversion | -1 to 1 count | -0.43 to +0.54 counts | ff_hot (+0.54) | met | A |
+| conversion | -1 to 1 count | -0.43 to +0.54 counts on the first cut; -3.01 and -1.23 counts at ss_hot on the present tree, A = 5 and S = 12 | ss_hot, 5 and 95 % | met on the first cut, missed now | A, C |
 | conversion_full (tt) | -2 to 2 counts | -4.53 counts (400 against 404.53) | tt | missed, pending | A |
 | conversion_8mhz (stretch) | -1 to 1 count | -4.75 counts | ss_hot | missed | A |
 | ota_gain_cds | at least 66 dB | 68.25 dB | ss_hot, transfer at full scale | met | C |
