@@ -15,9 +15,9 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 clean
+.PHONY: all netlists rtl layout test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a home of its own.
@@ -37,6 +37,25 @@ rtl: $(COSIM)
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# ---------------------------------------------------------------- layout
+# Magic paints the OTA and the integrator around it. Both views are removed
+# first, so that a script stopped by an error leaves none behind.
+
+PDK_ROOT ?= /opt/pdk
+LAYOUTS  := build/layout/ota.gds build/layout/integrator.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/draw.tcl < /dev/null > build/layout/draw.log 2>&1 || true
+	@for view in $(LAYOUTS); do \
+	  [ -s $$view ] || { tail -20 build/layout/draw.log; echo "layout: no $$view" >&2; exit 1; }; \
+	done
+	@grep '^wire length' build/layout/draw.log
 
 # ---------------------------------------------------------------- tests
 

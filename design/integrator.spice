@@ -88,8 +88,4 @@ XMrstnn sum_n rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 a
 XMrstnp sum_n rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 + mult=1 m=1
 x1 sum_n sum_p outp outn vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd vss ota
-Cw_sum_p sum_p vss 3f m=1
-Cw_sum_n sum_n vss 3f m=1
-Cw_outp outp vss 5f m=1
-Cw_outn outn vss 5f m=1
 .ends

@@ -63,9 +63,6 @@ XM85 rnb c2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 + sb=0 sd=0 mult=1 m=1
 XM86 rnb c2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-C5 outp vss 5f m=1
-C6 outn vss 5f m=1
-C7 cmfb vss 3f m=1
 XM87 cmref_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0
 + sd=0 mult=2 m=2
 XM88 cmref vcp cmref_fold vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
@@ -77,5 +74,4 @@ XM90 cmref_sink vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58
 XM91 cmref_sink cmref vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0
 + sd=0 mult=1 m=1
 XC10 cmref vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-C11 cmref vss 3f m=1
 .ends

@@ -636,16 +636,3 @@ C {devices/lab_pin.sym} 2820 260 0 0 {name=l181 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2820 280 0 0 {name=l182 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l183 sig_type=std_logic lab=vss}
 T {outp rises with vinp: Cs from vinp feeds inn} 2840 -60 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2700 500 0 0 {name=Cw_sum_p m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2700 470 0 0 {name=l184 sig_type=std_logic lab=sum_p}
-C {devices/lab_pin.sym} 2700 530 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 500 0 0 {name=Cw_sum_n m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2800 470 0 0 {name=l186 sig_type=std_logic lab=sum_n}
-C {devices/lab_pin.sym} 2800 530 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2700 800 0 0 {name=Cw_outp m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2700 770 0 0 {name=l188 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2700 830 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 800 0 0 {name=Cw_outn m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2800 770 0 0 {name=l190 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2800 830 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {estimated wire loads} 2680 860 0 0 0.25 0.25 {}

@@ -50,10 +50,6 @@ T {lvt, on at 0.8 V} 2620 595 0 0 0.2 0.2 {}
 T {minimum, low injection} 2800 595 0 0 0.2 0.2 {}
 T {lvt, on at 0.8 V} 2940 595 0 0 0.2 0.2 {}
 T {CMFB reference} 1860 1120 0 0 0.3 0.3 {}
-T {estimated wire load} 2740 1745 0 0 0.2 0.2 {}
-T {estimated wire load} 1840 895 0 0 0.2 0.2 {}
-T {estimated wire load} 2140 895 0 0 0.2 0.2 {}
-T {estimated wire load} 2440 895 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -600 -370 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -600 -340 0 0 {name=p3 lab=outp}
@@ -603,15 +599,6 @@ C {devices/lab_pin.sym} 3020 580 0 1 {name=l349 sig_type=std_logic lab=rnb}
 C {devices/lab_pin.sym} 2980 550 0 0 {name=l350 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 3020 520 0 1 {name=l351 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 3020 550 0 1 {name=l352 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 1900 850 0 0 {name=C5 m=1 value=5f}
-C {devices/lab_pin.sym} 1900 820 0 1 {name=l357 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1900 880 0 1 {name=l358 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2200 850 0 0 {name=C6 m=1 value=5f}
-C {devices/lab_pin.sym} 2200 820 0 1 {name=l359 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2200 880 0 1 {name=l360 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2500 850 0 0 {name=C7 m=1 value=3f}
-C {devices/lab_pin.sym} 2500 820 0 1 {name=l361 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 2500 880 0 1 {name=l362 sig_type=std_logic lab=vss}
 T {A copy of one output branch at an eighth of its current, with a CMFB unit as its diode.
 cmref is the gate voltage at which the CMFB sinks balance the other currents
 at the nominal output common mode, over process, supply and temperature.} 1860 1180 0 0 0.2 0.2 {}
@@ -714,6 +701,3 @@ C {devices/lab_pin.sym} 2220 1600 0 1 {name=l382 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1600 0 0 {name=C10 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 1570 0 1 {name=l383 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 2500 1630 0 1 {name=l384 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 1700 0 0 {name=C11 m=1 value=3f}
-C {devices/lab_pin.sym} 2800 1670 0 1 {name=l385 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 2800 1730 0 1 {name=l386 sig_type=std_logic lab=vss}
