@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl layout test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 clean
+.PHONY: all netlists rtl layout layout-plot test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 clean
 
 all: netlists rtl layout
 
@@ -56,6 +56,10 @@ $(LAYOUTS) &: layout/draw.tcl
 	  [ -s $$view ] || { tail -20 build/layout/draw.log; echo "layout: no $$view" >&2; exit 1; }; \
 	done
 	@grep '^wire length' build/layout/draw.log
+
+# The plot in doc/ is committed, and this remakes it from the layout.
+layout-plot: $(LAYOUTS)
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/integrator.gds -rd png=doc/integrator_layout.png
 
 # ---------------------------------------------------------------- tests
 

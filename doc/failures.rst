@@ -217,3 +217,50 @@ Each failure met while the first cut was built is kept here with its cause and i
    in place of 2 us) moved the CDS offset to -2.3 to -2.5 mV on two samples, so it is not left over from the
    start-up. The CDS block bench, with bench pulse sources for az and sin, reads +0.2 to +0.9 mV at the
    first conversion cycle, so the cause lies in what differs in the column; it is not found yet.
+
+6. Layout
+=========
+
+6.1 Layout drawn at twice its size
+   Bare numbers given to ``box values`` are read in Magic's current units, which ``load`` sets back to lambda,
+   two internal units of 5 nm. The first test cell came out twice as large, with transistors of 15/4 in the
+   extracted netlist. Every coordinate now carries an explicit um unit.
+
+6.2 Dummies kept by LVS
+   A dummy that shared the end region of an input row had its source and drain on foldn and its gate on vss,
+   and LVS counted it as a transistor (4 nfet_01v8_lvt against 2). Tying its gate to foldn as well would
+   have put about 100 fF of gate on the fold node. A dummy now has every terminal on the rail. It shares the
+   end region only where that region is on the rail, and stands on a diffusion of its own elsewhere.
+
+6.3 Straps of two rows shorted in a shared channel
+   When the rows above and below a channel used the same tracks, a gate strap of one row and a strap of the
+   other row met at the same x, which joined inp to inn in the first quad. Each row now has tracks of its
+   own on both sides.
+
+6.4 Output common mode 18 mV low on the extracted OTA
+   The schematic settled 0.2 mV from VCM and the extracted OTA 17.9 mV below it, averaged over the last four
+   clock cycles. The c2b trunk ran beside the cmfb trunk for the height of the OTA, 7.3 fF against 0.1 fF
+   from c2, so each clock cycle left charge on the CMFB node. The clocks now run outermost in the trunk
+   channels, behind the supplies, and the extracted OTA settles 0.16 mV from VCM.
+
+6.5 Integrator LVS lost the OTA's supply
+   After the trunks were reordered, the supply lines above the OTA stopped short of its vdd trunk, because
+   their span was taken from the vcm trunk alone, and the OTA's well and sources formed a net of their own.
+   The span now covers every supply trunk that the lines join.
+
+6.6 Plate tracks of the switch banks 0.1 um apart
+   With a track pitch of 0.8 um, the m2 wire from a Cs tab to its trunk passed 0.1 um from a plate track of
+   the bank. Each Cs tab is now placed at the height of the lowest track of its net, so the two are one wire.
+
+6.7 OTA bench slow and its operating point 15 mV off
+   The inputs were tied to the outputs through 1 mOhm and 1 nH in the transient, a resonance with the input
+   capacitance at a Q of tens of thousands, and the run took 96 s of analysis. 1 kOhm damps it (17 s). The
+   CMFB node ripples by about 15 mV over a clock cycle, so holding its value at the last time point put the
+   operating point 15 mV from the transient's. The held state is now the average of the last four cycles.
+
+6.8 Output load four times the estimate
+   The wire loads of 5 fF on each output and 3 fF on each summing node were estimates. The first extraction
+   gave about 120 fF on each output apart from Cint, 22 fF of it between the outputs from two m2 buses side
+   by side under plates of the other side, and the integrator's p1 loop crossed unity at 13 MHz against 23
+   MHz on the schematic. The buses were spread, each Cint unit now reaches its bus through a tab, the trunks
+   are 1.2 um apart with quiet nets between signals and the CMFB capacitors sit beside their switches.

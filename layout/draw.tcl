@@ -72,9 +72,11 @@ set ota_mims {
 }
 
 # ---------------------------------------------------------------- integrator sizes
+# Side of a capacitor unit, and kind, width and length of the switches (um)
 
-set unit_cap     11
-set switch_kinds {nfetlvt 1 0.35 pfetlvt 2 0.35}
+set unit_cap 11
+set nswitch  {nfetlvt 1 0.35}
+set pswitch  {pfetlvt 2 0.35}
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $output
@@ -206,8 +208,8 @@ proc tap {kind x1 x2 y} {
     }
 }
 
-# One unit with its capacitor's lower left corner at x y: the bottom plate in
-# m3 around it and the top plate reached in m4 over all of it.
+# One unit with its capacitor's lower left corner at x y. The bottom plate
+# is the m3 around it, and the top plate is reached in m4 over all of it.
 proc mim {x y width length} {
     rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $width + 0.14}] [expr {$y + $length + 0.14}]
     rect mimcap $x $y [expr {$x + $width}] [expr {$y + $length}]
@@ -218,7 +220,7 @@ proc mim {x y width length} {
 # ---------------------------------------------------------------- device rows
 # A finger is {device width gate terminal terminal}. Neighbours share a
 # diffusion region where they share a net, and the row breaks where they do
-# not. The dummy at each end has all its terminals on the dummy net: it
+# not. The dummy at each end has all its terminals on the dummy net. It
 # shares the end region where that region is on the same net, and stands on
 # a diffusion of its own elsewhere.
 
@@ -356,7 +358,7 @@ proc row {kind length gap x y fingers dummy tracks} {
 # nwell over the rest of the stack, a MIM row strapped to tracks above it,
 # and plain space.
 
-set pitch 0.7
+set pitch 0.8
 
 proc stack {x1 x2 y items} {
     set well ""
@@ -501,7 +503,7 @@ proc units {group} {
 
 # Two devices in a row that reads the same from both ends, so that their
 # centroids meet in its middle. The first half alternates groups of step
-# units, starting with first; odd units and centre go in the middle.
+# units, starting with first, and odd units and centre go in the middle.
 proc palindrome {first first_count second second_count step centre} {
     set half {}
     set left [list [expr {$first_count / 2}] [expr {$second_count / 2}]]
@@ -538,9 +540,6 @@ foreach {device group drain gate source} $devices {
     dict set connections $device [list $group $drain $gate $source]
 }
 
-proc kind {group} {
-    return [lindex [dict get $::groups $group] 0]
-}
 proc gate_length {group} {
     return [lindex [dict get $::groups $group] 2]
 }
@@ -557,8 +556,8 @@ proc shares {count parts} {
 }
 
 # ---------------------------------------------------------------- OTA
-# Rows from the bottom: MIM capacitors, the vbn mirrors, the CMFB sinks, the
-# input quad, the NMOS cascodes and CMFB switches, then in the nwell the
+# Rows from the bottom: the vbn mirrors, the CMFB sinks, the input quad, the
+# NMOS cascodes and CMFB switches, the CMFB capacitors, then in the nwell the
 # PMOS switches, the PMOS cascodes and the folding sources.
 
 load ota
@@ -573,10 +572,10 @@ for {set index 0} {$index < $fold_rows} {incr index} {
     if {$index % 2} {
         set units [palindrome M23 $count M7 $count 1 $centre]
         set below {vdd vbp}
-        set above {foldn foldp cmref_fold}
+        set above {foldn cmref_fold foldp}
     } else {
         set units [palindrome M7 $count M23 $count 1 $centre]
-        set below {foldn foldp cmref_fold}
+        set below {foldn cmref_fold foldp}
         set above {vdd vbp}
     }
     lappend fold_items [list row pfet [gate_length fold] 0.6 [row_fingers $units] vdd $below $above] {tap n}
@@ -592,52 +591,55 @@ set a [lindex [fingers M1] 0]
 set b [lindex [fingers M2] 0]
 
 set ota_items [list \
-    [list mims $ota_mims {rpb rpt outp cmfb vss cmref outn rnt rnb}] \
     {tap p} \
     [list row nfet 8 0.6 $tail_low vss {vbn vss} {tail cmref_sink}] \
     {tap p} \
-    [list row nfet 8 0.6 $tail_high vss {sinkn sinkp tail} {vss vbn}] \
+    [list row nfet 8 0.6 $tail_high vss {sinkn tail sinkp} {vss vbn}] \
     {tap p} \
-    [list row nfet 4 0.6 $cmfb_row vss {vss cmfb cmref} {sinkn sinkp cmref_sink}] \
+    [list row nfet 4 0.6 $cmfb_row vss {vss cmfb cmref} {sinkn cmref_sink sinkp}] \
     {tap p} \
-    [list row nfetlvt 2 0.6 [list $b $a $a $b] vss {foldn foldp vss} {inp inn tail}] \
+    [list row nfetlvt 2 0.6 [list $b $a $a $b] vss {foldn vss foldp} {inp tail inn}] \
     {tap p} \
-    [list row nfetlvt 2 0.6 [list $a $b $b $a] vss {inp inn tail} {foldn foldp vss}] \
+    [list row nfetlvt 2 0.6 [list $a $b $b $a] vss {inp tail inn} {foldn vss foldp}] \
     {tap p} \
-    [list row nfet 1 0.6 [row_fingers {M5 M89 M6}] vss {vcn vss sinkn sinkp cmref_sink} {outn outp cmref}] \
+    [list row nfet 1 0.6 [row_fingers {M5 M89 M6}] vss {sinkn vss sinkp vcn cmref_sink} {outn cmref outp}] \
     {tap p} \
     [list row nfet 0.15 0.7 [row_fingers {M79 M71 M75 M83 M81 M73 M77 M85}] vss {c1 c2 vss} \
         {outp rpt vcm rnt outn cmfb rpb cmref rnb}] \
+    [list mims $ota_mims {rpb rpt vss outp cmfb outn cmref rnt rnb}] \
     {space 0.6} {well} \
     [list row pfetlvt 0.35 0.5 [row_fingers {M80 M72 M76 M84 M82 M74 M78 M86}] vdd \
         {outp rpt vcm rnt outn cmfb rpb cmref rnb} {c1b c2b vdd}] \
     {tap n} \
-    [list row pfetlvt 1 0.6 [row_fingers {M3 M88 M4}] vdd {outn outp cmref vcp} {foldn foldp cmref_fold vdd}] \
+    [list row pfetlvt 1 0.6 [row_fingers {M3 M88 M4}] vdd {outn cmref outp vcp} {foldn cmref_fold foldp vdd}] \
     {tap n} \
     {*}$fold_items]
 
+# width, and the order of the fingers of each row for the log
 set ota_width 0
 foreach item $ota_items {
     if {[lindex $item 0] eq "row"} {
         lassign $item - kind length gap fingers dummy
         set ota_width [expr {max($ota_width, [row_width $length $gap $fingers $dummy])}]
+        puts "ota row $kind L = $length: [lmap finger $fingers {lindex $finger 0}]"
     }
 }
 set ota_top [stack 0 $ota_width 2 $ota_items]
 
 # Trunks in a channel on each side, the pairs of the two halves facing each
-# other. The clocks run outermost, behind the supplies, because a clock
-# trunk beside the CMFB node moved the output common mode by 18 mV. Ports
-# leave at the top (signals) or at the bottom (the rest).
-set left  {inp tail foldn sinkn outn rnt rnb cmref_sink vcm vcn vbn vss c1 c1b}
-set right {inn cmfb foldp sinkp outp rpt rpb cmref_fold cmref vcp vbp vdd c2 c2b}
+# other and quiet nets between the signals. The clocks run outermost, behind
+# the supplies, because a clock trunk beside the CMFB node moved the output
+# common mode by 18 mV. Ports leave at the top (signals) or at the bottom
+# (the rest).
+set left  {inp tail foldn vcn sinkn outn vbn rnt rnb vcm cmref_sink vss c1 c1b}
+set right {inn cmfb foldp vcp sinkp outp vbp rpt rpb cmref cmref_fold vdd c2 c2b}
 set ota_trunks [dict create]
 set ota_reach [dict create]
 set ota_pins [dict create]
 foreach names [list $left $right] side {-1 1} {
     set index 0
     foreach net $names {
-        set x [expr {$side < 0 ? -2.0 - $index * 0.8 : $ota_width + 2.0 + $index * 0.8}]
+        set x [expr {$side < 0 ? -2.0 - $index * 1.2 : $ota_width + 2.0 + $index * 1.2}]
         dict set ota_trunks $net $x
         incr index
     }
@@ -700,13 +702,12 @@ set sum_twist    [list [expr {$ota_top + 24.5}] [expr {$ota_top + 22.5}]]
 set array_base   [expr {$ota_top + 27.0}]
 
 set row_pitch   12.5
-set core_inner  2.6
+set core_inner  3.2
 set core_outer  [expr {$core_inner + $unit_cap}]
-set ring_inner  17.0
+set ring_inner  17.6
 set ring_outer  [expr {$ring_inner + $unit_cap}]
-set plate_inner 0.9
 set sum_buses   {sum_p -10.6 sum_n -5.6}
-set out_buses   {outp -2.0 outn -1.2}
+set out_buses   {outp -2.6 outn -1.2}
 set core_units  {Csap Ci_p Ci_n Ci_p Ci_n Csbn}
 
 proc row_y {row} {
@@ -722,15 +723,17 @@ foreach net {p1 p1b p1d p1db p2 p2b p2d p2db} {
 set sum_route [expr {$array_top + 11.0}]
 
 # ---------------------------------------------------------------- array
-# Two core columns of six units in a ring of dummies. The left column holds,
-# from the top, Csap, Cint p, Cint n, Cint p, Cint n and Csbn; the right one
-# is its mirror image, so every group has its centroid at the array centre.
+# Two core columns of six units in a ring of dummies. From the top, the left
+# column holds Csap, Cint p, Cint n, Cint p, Cint n and Csbn, and the right
+# one is its mirror image, so every group has its centroid at the array
+# centre.
 # A Cint unit reaches its top-plate bus in m5 above it and its bottom-plate
-# bus in m2 under a plate extension on the inner side. A Cs unit reaches its
-# switches through tabs into the channel outside it.
+# bus in m2 through a narrow tab on the inner side, so that its plate does
+# not lie over the bus of the other side. A Cs unit reaches its switches
+# through tabs into the channel outside it.
 
-proc array_half {} {
-    global unit_cap core_inner core_outer ring_inner ring_outer plate_inner
+proc array_half {plates} {
+    global unit_cap core_inner core_outer ring_inner ring_outer
 
     # dummies, joined in m3 into a ring, each with its plates shorted
     for {set row -1} {$row <= 6} {incr row} {
@@ -746,11 +749,10 @@ proc array_half {} {
     foreach row {-1 6} {
         set y [row_y $row]
         mim -$core_outer $y $unit_cap $unit_cap
-        rect m3 -$core_inner [expr {$y - 0.14}] -$plate_inner [expr {$y + $unit_cap + 0.14}]
+        rect m3 -$core_inner [expr {$y + 5.0}] 0 [expr {$y + 6.0}]
         rect m4 [expr {-$core_inner - 0.5}] [expr {$y + 5.0}] [expr {-$core_inner + 1.0}] [expr {$y + 6.0}]
         via via3 [expr {-$core_inner + 0.75}] [expr {$y + 5.5}]
         rect m3 -$ring_inner [expr {$y + 5.0}] -$core_outer [expr {$y + 6.0}]
-        rect m3 -$plate_inner [expr {$y + 5.0}] 0 [expr {$y + 6.0}]
     }
     set y [expr {[row_y 6] + 2.0}]
     vias [expr {-$ring_outer - 0.4}] $y m2 m3
@@ -761,12 +763,13 @@ proc array_half {} {
         set y [row_y $row]
         set unit [lindex $::core_units $row]
         mim -$core_outer $y $unit_cap $unit_cap
-        rect m3 -$core_inner [expr {$y - 0.14}] -$plate_inner [expr {$y + $unit_cap + 0.14}]
         set middle [expr {$y + $unit_cap / 2.0}]
         if {[string match Ci_* $unit]} {
             set side [string index $unit end]
+            set bus [dict get $::out_buses out$side]
             via via4 [dict get $::sum_buses sum_$side] $middle
-            vias [dict get $::out_buses out$side] $middle m2 m3
+            rect m3 -$core_inner [expr {$middle - 0.5}] [expr {$bus + 0.3}] [expr {$middle + 0.5}]
+            vias $bus $middle m2 m3
             continue
         }
         if {$unit eq "Csap"} {
@@ -775,15 +778,17 @@ proc array_half {} {
             lassign {lb_n rb_n} bottom top
         }
         set x [expr {-$core_outer - 0.5}]
-        rect m3 [expr {$x - 0.35}] [expr {$y + 2.5}] [expr {-$core_outer - 0.14}] [expr {$y + 3.5}]
-        vias $x [expr {$y + 3.0}] m2 m3
-        land [name $bottom] [expr {$y + 3.0}] $x
+        set track [dict get $plates $bottom]
+        rect m3 [expr {$x - 0.35}] [expr {$track - 0.5}] [expr {-$core_outer - 0.14}] [expr {$track + 0.5}]
+        vias $x $track m2 m3
+        land [name $bottom] $track $x
+        pin [name $bottom] m3 [expr {$x + 0.2}] $track 1
         set x [expr {-$core_outer - 1.6}]
-        rect m4 [expr {$x - 0.25}] [expr {$y + 7.25}] [expr {-$core_outer + 0.5}] [expr {$y + 7.75}]
-        vias $x [expr {$y + 7.5}] m2 m4
-        land [name $top] [expr {$y + 7.5}] $x
-        pin [name $top] m4 [expr {$x + 0.5}] [expr {$y + 7.5}] 1
-        pin [name $bottom] m3 [expr {$x + 1.2}] [expr {$y + 3.0}] 1
+        set track [dict get $plates $top]
+        rect m4 [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {-$core_outer + 0.5}] [expr {$track + 0.25}]
+        vias $x $track m2 m4
+        land [name $top] $track $x
+        pin [name $top] m4 [expr {$x + 0.5}] $track 1
     }
 
     # buses, down to the twists below the array
@@ -799,7 +804,7 @@ proc array_half {} {
 # Beside each Cs unit, its four transmission gates: an NMOS row, and above
 # it a PMOS row in an nwell, with the plate nets on tracks between the two.
 
-set bank_x {-37.4 -32.6}
+set bank_x {-38.0 -33.2}
 
 proc bank {y unit} {
     if {$unit eq "Csap"} {
@@ -811,17 +816,19 @@ proc bank {y unit} {
         set $net [name [set $net]]
     }
     set plates [list $input $bottom $reference vcm $top $sum]
-    set nmos [list \
-        [list n 1 p1d $input $bottom] [list n 1 p2d $reference $bottom] \
-        [list n 1 p1 vcm $top] [list n 1 p2 $top $sum]]
-    set pmos [list \
-        [list p 2 p1db $input $bottom] [list p 2 p2db $reference $bottom] \
-        [list p 2 p1b vcm $top] [list p 2 p2b $top $sum]]
+    lassign $::nswitch nkind nwidth nlength
+    lassign $::pswitch pkind pwidth plength
+    set nmos {}
+    set pmos {}
+    foreach {gate first second} [list p1d $input $bottom p2d $reference $bottom p1 vcm $top p2 $top $sum] {
+        lappend nmos [list n $nwidth $gate $first $second]
+        lappend pmos [list p $pwidth ${gate}b $first $second]
+    }
     lassign $::bank_x x1 x2
     stack $x1 $x2 $y [list {tap p} \
-        [list row nfetlvt 0.35 0.5 $nmos "" {p2 p1 p2d p1d} $plates] \
+        [list row $nkind $nlength 0.5 $nmos "" {p2 p1 p2d p1d} $plates] \
         {space 0.6} {well} \
-        [list row pfetlvt 0.35 0.5 $pmos "" $plates {p1db p2db p1b p2b}] \
+        [list row $pkind $plength 0.5 $pmos "" $plates {p1db p2db p1b p2b}] \
         {tap n}]
 }
 
@@ -834,11 +841,13 @@ set reset_x {-26.0 -24.6}
 proc reset_gate {} {
     set sum [name sum_n]
     set out [name outn]
+    lassign $::nswitch nkind nwidth nlength
+    lassign $::pswitch pkind pwidth plength
     lassign $::reset_x x1 x2
     stack $x1 $x2 $::reset_base [list {tap p} \
-        [list row nfetlvt 0.35 0.5 [list [list n 1 rst $sum $out]] "" {rst} [list $sum $out]] \
+        [list row $nkind $nlength 0.5 [list [list n $nwidth rst $sum $out]] "" {rst} [list $sum $out]] \
         {space 0.6} {well} \
-        [list row pfetlvt 0.35 0.5 [list [list p 2 rstb $sum $out]] "" [list $sum $out] {rstb}] \
+        [list row $pkind $plength 0.5 [list [list p $pwidth rstb $sum $out]] "" [list $sum $out] {rstb}] \
         {tap n}]
 }
 
@@ -846,9 +855,16 @@ proc reset_gate {} {
 
 proc half {} {
     global bank_x reset_x
-    array_half
     bank [expr {[row_y 0] + 5.5 - 10.0}] Csap
     bank [expr {[row_y 5] + 5.5 - 10.0}] Csbn
+
+    # each Cs unit meets its switches on the lowest track of each plate net
+    set plates [dict create]
+    foreach net {la_p ra_p lb_n rb_n} {
+        set heights [lmap landing [dict get $::landings [name $net]] {lindex $landing 0}]
+        dict set plates $net [lindex [lsort -real $heights] 0]
+    }
+    array_half $plates
 
     # trunks of the banks, the port nets on the outer side
     set trunks [dict create]
@@ -908,9 +924,9 @@ proc half {} {
     return [list $extents $reset_extents]
 }
 
-# Nets a and b swap sides at x = 0 with equal lengths: a runs at y1 from
-# -left to 0, jogs to y2 and runs on to +right; b runs at y2 from -right,
-# climbs in a Z around the jog of a, and runs at y1 on to +left.
+# Nets a and b swap sides at x = 0 with equal lengths. Net a runs at y1
+# from -left to 0, jogs to y2 and runs on to +right. Net b runs at y2 from
+# -right, climbs in a Z around the jog of a and runs at y1 on to +left.
 proc twist {a b layer jog left right y1 y2} {
     set middle [expr {($y1 + $y2) / 2.0}]
     wire $a $layer 0.4 -$left $y1 0 $y1
@@ -986,7 +1002,7 @@ dict for {net y} $reset_lines {
     wire $net m2 0.4 $x $y [expr {-$x}] $y
     via via2 $x $y
     via via2 [expr {-$x}] $y
-    pin $net m2 [expr {$x - 0.0}] $y
+    pin $net m2 $x $y
 }
 foreach net {p1 p1b p1d p1db p2 p2b p2d p2db} {
     set x [lindex [dict get $bank_trunks $net] 0]
