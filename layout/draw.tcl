@@ -218,9 +218,9 @@ proc mim {x y width length} {
 }
 
 # ---------------------------------------------------------------- device rows
-# A finger is {device width gate terminal terminal}. Neighbours share a
-# diffusion region where they share a net, and the row breaks where they do
-# not. The dummy at each end has all its terminals on the dummy net. It
+# A finger is {device width length gate terminal terminal}. Neighbours of
+# one size share a diffusion region where they share a net, and the row
+# breaks where they do not. The dummy at each end has all its terminals on the dummy net. It
 # shares the end region where that region is on the same net, and stands on
 # a diffusion of its own elsewhere.
 
@@ -229,55 +229,56 @@ proc islands {fingers dummy} {
     set regions {}
     set count [llength $fingers]
     for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $fingers $index] device width gate first second
+        lassign [lindex $fingers $index] device width length gate first second
         set last [lindex $regions end]
-        if {[llength $regions] && $width == $island_width && $last in [list $first $second]} {
+        if {[llength $regions] && [list $width $length] eq $size && $last in [list $first $second]} {
             if {$last eq $second} {
                 lassign [list $second $first] first second
             }
         } else {
             if {[llength $regions]} {
-                lappend result [list $island_width $regions $gates]
+                lappend result [list {*}$size $regions $gates]
             }
-            set next [lrange [lindex $fingers [expr {$index + 1}]] 3 4]
+            set next [lrange [lindex $fingers [expr {$index + 1}]] 4 5]
             if {$first in $next && $second ni $next} {
                 lassign [list $second $first] first second
             }
             set regions [list $first]
             set gates {}
-            set island_width $width
+            set size [list $width $length]
         }
         lappend gates $gate
         lappend regions $second
     }
-    lappend result [list $island_width $regions $gates]
+    lappend result [list {*}$size $regions $gates]
     if {$dummy eq ""} {
         return $result
     }
 
-    lassign [lindex $result 0] width regions gates
+    lassign [lindex $result 0] width length regions gates
     if {[lindex $regions 0] eq $dummy} {
-        lset result 0 [list $width [linsert $regions 0 $dummy] [linsert $gates 0 $dummy]]
+        lset result 0 [list $width $length [linsert $regions 0 $dummy] [linsert $gates 0 $dummy]]
     } else {
-        set result [linsert $result 0 [list $width [list $dummy $dummy] [list $dummy]]]
+        set result [linsert $result 0 [list $width $length [list $dummy $dummy] [list $dummy]]]
     }
-    lassign [lindex $result end] width regions gates
+    lassign [lindex $result end] width length regions gates
     if {[lindex $regions end] eq $dummy} {
-        lset result end [list $width [linsert $regions end $dummy] [linsert $gates end $dummy]]
+        lset result end [list $width $length [linsert $regions end $dummy] [linsert $gates end $dummy]]
     } else {
-        lappend result [list $width [list $dummy $dummy] [list $dummy]]
+        lappend result [list $width $length [list $dummy $dummy] [list $dummy]]
     }
     return $result
 }
 
-proc row_width {length gap fingers dummy} {
+proc row_width {gap fingers dummy} {
     set islands [islands $fingers $dummy]
-    set width [expr {0.3 * ([llength $islands] - 1)}]
+    set total [expr {0.3 * ([llength $islands] - 1)}]
     foreach island $islands {
-        set count [llength [lindex $island 2]]
-        set width [expr {$width + ($count + 1) * $gap + $count * $length}]
+        lassign $island width length regions gates
+        set count [llength $gates]
+        set total [expr {$total + ($count + 1) * $gap + $count * $length}]
     }
-    return $width
+    return $total
 }
 
 proc land {net y x} {
@@ -298,7 +299,7 @@ proc strap {net x low high tracks} {
 
 # Draws the fingers from x with their diffusion bottom at y. tracks maps
 # each net to its track, above or below the row.
-proc row {kind length gap x y fingers dummy tracks} {
+proc row {kind gap x y fingers dummy tracks} {
     switch $kind {
         nfet     {lassign {ndiff nfet ndc} diff gate_type contact}
         nfetlvt  {lassign {ndiff nfetlvt ndc} diff gate_type contact}
@@ -307,7 +308,7 @@ proc row {kind length gap x y fingers dummy tracks} {
         default  {error "no device kind $kind"}
     }
     foreach island [islands $fingers $dummy] {
-        lassign $island width regions gates
+        lassign $island width length regions gates
         set top [expr {$y + $width}]
         set count [llength $gates]
         set end [expr {$x + ($count + 1) * $gap + $count * $length}]
@@ -352,7 +353,7 @@ proc row {kind length gap x y fingers dummy tracks} {
 # ---------------------------------------------------------------- stacks of rows
 # Items are stacked upwards from y between x1 and x2, each row centred, and
 # the height of the stack's top is returned. A row item is
-#   row KIND LENGTH GAP FINGERS DUMMY BELOW ABOVE
+#   row KIND GAP FINGERS DUMMY BELOW ABOVE
 # with its track nets listed nearest first. Each row has tracks of its own,
 # so that straps from two rows never meet. Other items are tap strips, an
 # nwell over the rest of the stack, a MIM row strapped to tracks above it,
@@ -375,7 +376,7 @@ proc stack {x1 x2 y items} {
                 set well $y
             }
             row {
-                lassign $item - kind length gap fingers dummy below above
+                lassign $item - kind gap fingers dummy below above
                 set tracks [dict create]
                 set count [llength $below]
                 for {set index 0} {$index < $count} {incr index} {
@@ -387,8 +388,8 @@ proc stack {x1 x2 y items} {
                 for {set index 0} {$index < [llength $above]} {incr index} {
                     dict set tracks [lindex $above $index] [expr {$top + 0.8 + $index * $::pitch}]
                 }
-                set width [row_width $length $gap $fingers $dummy]
-                row $kind $length $gap [expr {($x1 + $x2 - $width) / 2.0}] $bottom $fingers $dummy $tracks
+                set width [row_width $gap $fingers $dummy]
+                row $kind $gap [expr {($x1 + $x2 - $width) / 2.0}] $bottom $fingers $dummy $tracks
                 set y [expr {$top + 0.45 + [llength $above] * $::pitch}]
             }
             mims {
@@ -494,11 +495,15 @@ proc tracks {trunks reach} {
 proc fingers {device} {
     lassign [dict get $::connections $device] group drain gate source
     lassign [dict get $::groups $group] kind width length count units
-    return [lrepeat $count [list $device $width $gate $drain $source]]
+    return [lrepeat $count [list $device $width $length $gate $drain $source]]
 }
 
 proc units {group} {
     return [lindex [dict get $::groups $group] 4]
+}
+
+proc kind {device} {
+    return [lindex [dict get $::groups [lindex [dict get $::connections $device] 0]] 0]
 }
 
 # Two devices in a row that reads the same from both ends, so that their
@@ -540,9 +545,6 @@ foreach {device group drain gate source} $devices {
     dict set connections $device [list $group $drain $gate $source]
 }
 
-proc gate_length {group} {
-    return [lindex [dict get $::groups $group] 2]
-}
 
 # Splits count into parts as evenly as possible, the larger parts in the
 # middle.
@@ -578,7 +580,7 @@ for {set index 0} {$index < $fold_rows} {incr index} {
         set below {foldn cmref_fold foldp}
         set above {vdd vbp}
     }
-    lappend fold_items [list row pfet [gate_length fold] 0.6 [row_fingers $units] vdd $below $above] {tap n}
+    lappend fold_items [list row [kind M7] 0.6 [row_fingers $units] vdd $below $above] {tap n}
 }
 
 set tail_first [expr {2 * ([units tail] / 4)}]
@@ -592,26 +594,26 @@ set b [lindex [fingers M2] 0]
 
 set ota_items [list \
     {tap p} \
-    [list row nfet 8 0.6 $tail_low vss {vbn vss} {tail cmref_sink}] \
+    [list row [kind M39] 0.6 $tail_low vss {vbn vss} {tail cmref_sink}] \
     {tap p} \
-    [list row nfet 8 0.6 $tail_high vss {sinkn tail sinkp} {vss vbn}] \
+    [list row [kind M39] 0.6 $tail_high vss {sinkn tail sinkp} {vss vbn}] \
     {tap p} \
-    [list row nfet 4 0.6 $cmfb_row vss {vss cmfb cmref} {sinkn cmref_sink sinkp}] \
+    [list row [kind M61] 0.6 $cmfb_row vss {vss cmfb cmref} {sinkn cmref_sink sinkp}] \
     {tap p} \
-    [list row nfetlvt 2 0.6 [list $b $a $a $b] vss {foldn vss foldp} {inp tail inn}] \
+    [list row [kind M1] 0.6 [list $b $a $a $b] vss {foldn vss foldp} {inp tail inn}] \
     {tap p} \
-    [list row nfetlvt 2 0.6 [list $a $b $b $a] vss {inp tail inn} {foldn vss foldp}] \
+    [list row [kind M1] 0.6 [list $a $b $b $a] vss {inp tail inn} {foldn vss foldp}] \
     {tap p} \
-    [list row nfet 1 0.6 [row_fingers {M5 M89 M6}] vss {sinkn vss sinkp vcn cmref_sink} {outn cmref outp}] \
+    [list row [kind M5] 0.6 [row_fingers {M5 M89 M6}] vss {sinkn vss sinkp vcn cmref_sink} {outn cmref outp}] \
     {tap p} \
-    [list row nfet 0.15 0.7 [row_fingers {M79 M71 M75 M83 M81 M73 M77 M85}] vss {c1 c2 vss} \
+    [list row [kind M71] 0.7 [row_fingers {M79 M71 M75 M83 M81 M73 M77 M85}] vss {c1 c2 vss} \
         {outp rpt vcm rnt outn cmfb rpb cmref rnb}] \
     [list mims $ota_mims {rpb rpt vss outp cmfb outn cmref rnt rnb}] \
     {space 0.6} {well} \
-    [list row pfetlvt 0.35 0.5 [row_fingers {M80 M72 M76 M84 M82 M74 M78 M86}] vdd \
+    [list row [kind M72] 0.5 [row_fingers {M80 M72 M76 M84 M82 M74 M78 M86}] vdd \
         {outp rpt vcm rnt outn cmfb rpb cmref rnb} {c1b c2b vdd}] \
     {tap n} \
-    [list row pfetlvt 1 0.6 [row_fingers {M3 M88 M4}] vdd {outn cmref outp vcp} {foldn cmref_fold foldp vdd}] \
+    [list row [kind M3] 0.6 [row_fingers {M3 M88 M4}] vdd {outn cmref outp vcp} {foldn cmref_fold foldp vdd}] \
     {tap n} \
     {*}$fold_items]
 
@@ -619,9 +621,9 @@ set ota_items [list \
 set ota_width 0
 foreach item $ota_items {
     if {[lindex $item 0] eq "row"} {
-        lassign $item - kind length gap fingers dummy
-        set ota_width [expr {max($ota_width, [row_width $length $gap $fingers $dummy])}]
-        puts "ota row $kind L = $length: [lmap finger $fingers {lindex $finger 0}]"
+        lassign $item - kind gap fingers dummy
+        set ota_width [expr {max($ota_width, [row_width $gap $fingers $dummy])}]
+        puts "ota row $kind: [lmap finger $fingers {format %s/%g [lindex $finger 0] [lindex $finger 2]}]"
     }
 }
 set ota_top [stack 0 $ota_width 2 $ota_items]
@@ -821,14 +823,14 @@ proc bank {y unit} {
     set nmos {}
     set pmos {}
     foreach {gate first second} [list p1d $input $bottom p2d $reference $bottom p1 vcm $top p2 $top $sum] {
-        lappend nmos [list n $nwidth $gate $first $second]
-        lappend pmos [list p $pwidth ${gate}b $first $second]
+        lappend nmos [list n $nwidth $nlength $gate $first $second]
+        lappend pmos [list p $pwidth $plength ${gate}b $first $second]
     }
     lassign $::bank_x x1 x2
     stack $x1 $x2 $y [list {tap p} \
-        [list row $nkind $nlength 0.5 $nmos "" {p2 p1 p2d p1d} $plates] \
+        [list row $nkind 0.5 $nmos "" {p2 p1 p2d p1d} $plates] \
         {space 0.6} {well} \
-        [list row $pkind $plength 0.5 $pmos "" $plates {p1db p2db p1b p2b}] \
+        [list row $pkind 0.5 $pmos "" $plates {p1db p2db p1b p2b}] \
         {tap n}]
 }
 
@@ -845,9 +847,9 @@ proc reset_gate {} {
     lassign $::pswitch pkind pwidth plength
     lassign $::reset_x x1 x2
     stack $x1 $x2 $::reset_base [list {tap p} \
-        [list row $nkind $nlength 0.5 [list [list n $nwidth rst $sum $out]] "" {rst} [list $sum $out]] \
+        [list row $nkind 0.5 [list [list n $nwidth $nlength rst $sum $out]] "" {rst} [list $sum $out]] \
         {space 0.6} {well} \
-        [list row $pkind $plength 0.5 [list [list p $pwidth rstb $sum $out]] "" [list $sum $out] {rstb}] \
+        [list row $pkind 0.5 [list [list p $pwidth $plength rstb $sum $out]] "" [list $sum $out] {rstb}] \
         {tap n}]
 }
 
