@@ -258,9 +258,18 @@ Each failure met while the first cut was built is kept here with its cause and i
    CMFB node ripples by about 15 mV over a clock cycle, so holding its value at the last time point put the
    operating point 15 mV from the transient's. The held state is now the average of the last four cycles.
 
-6.8 Output load four times the estimate
+6.8 Output load many times the estimate
    The wire loads of 5 fF on each output and 3 fF on each summing node were estimates. The first extraction
-   gave about 120 fF on each output apart from Cint, 22 fF of it between the outputs from two m2 buses side
-   by side under plates of the other side, and the integrator's p1 loop crossed unity at 13 MHz against 23
-   MHz on the schematic. The buses were spread, each Cint unit now reaches its bus through a tab, the trunks
-   are 1.2 um apart with quiet nets between signals and the CMFB capacitors sit beside their switches.
+   gave about 120 fF on each output besides Cint, 22 fF of it between the outputs from two m2 buses side by
+   side under plates of the other side, and the integrator's p1 loop crossed unity at 13.2 MHz against 23.1
+   MHz on the schematic (p2 6.2 against 8.6 MHz) at tt. The buses were spread, each Cint unit now reaches its
+   bus through a tab, the OTA's trunks are 1.2 um apart with quiet nets between signals, and the CMFB
+   capacitors sit beside their switches. The outputs now carry 157 and 142 fF in all, 46 fF of it to their
+   summing nodes in parallel with Cint, and the loops cross at 13.7 and 6.3 MHz. The rest is the bottom
+   plates of Cint and the length of the OTA's output trunks, and stays open.
+
+6.9 Planted cascode fault lost once the OTA was drawn
+   The planted fault that shortens the PMOS cascodes changed only ota.sch, and with the column on the
+   extracted OTA it no longer reached any simulation. The rows of the layout script also carried their gate
+   lengths as literals, so a length in the size table changed nothing. Every finger now takes its length
+   from the table, and the fault changes the schematic and the table alike.
