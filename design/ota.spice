@@ -5,28 +5,24 @@ XM1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=30 nf=4 ad=4.35 as=6.52
 + sb=0 sd=0 mult=1 m=1
 XM2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.0097 nrs=0.0097 sa=0
 + sb=0 sd=0 mult=1 m=1
-XM3 outn vcp foldn vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0091 nrs=0.0091 sa=0 sb=0
+XM3 outn vcp foldn vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0
 + sd=0 mult=1 m=1
-XM4 outp vcp foldp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0091 nrs=0.0091 sa=0 sb=0
+XM4 outp vcp foldp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0
 + sd=0 mult=1 m=1
 XM5 outn vcn sinkn vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
 XM6 outp vcn sinkp vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XM7 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
-+ mult=16 m=16
-XM23 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
-+ mult=16 m=16
+XM7 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0
++ sd=0 mult=14 m=14
+XM23 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0
++ sd=0 mult=14 m=14
 XM39 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=14 m=14
-XM53 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=1 m=1
-XM57 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=1 m=1
++ mult=20 m=20
 XM61 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-+ mult=8 m=8
++ mult=4 m=4
 XM66 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-+ mult=8 m=8
++ mult=4 m=4
 XC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 XC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 XC3 rpt rpb sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
@@ -63,15 +59,13 @@ XM85 rnb c2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 + sb=0 sd=0 mult=1 m=1
 XM86 rnb c2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM87 cmref_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0
-+ sd=0 mult=2 m=2
+XM87 cmref_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0
++ sb=0 sd=0 mult=2 m=2
 XM88 cmref vcp cmref_fold vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
 + sa=0 sb=0 sd=0 mult=1 m=1
 XM89 cmref vcn cmref_sink vss sky130_fd_pr__nfet_01v8 L=1 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0
 + sb=0 sd=0 mult=1 m=1
-XM90 cmref_sink vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0
-+ sd=0 mult=1 m=1
 XM91 cmref_sink cmref vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0
-+ sd=0 mult=1 m=1
++ sd=0 mult=2 m=2
 XC10 cmref vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 .ends
