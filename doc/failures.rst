@@ -352,10 +352,31 @@ Each failure met while the first cut was built is kept here with its cause and i
    bus through a tab, the OTA's trunks are 1.2 um apart with quiet nets between signals, and the CMFB
    capacitors sit beside their switches. The outputs now carry 157 and 142 fF in all, 46 fF of it to their
    summing nodes in parallel with Cint, and the loops cross at 13.7 and 6.3 MHz. The rest is the bottom
-   plates of Cint and the length of the OTA's output trunks, and stays open.
+   plates of Cint and the length of the OTA's output trunks, and stays open. With the present OTA, whose
+   cascodes share their rows with the CMFB switches, the extracted outputs carry 127 and 123 fF and the
+   summing nodes 156 and 154 fF, against 157, 142, 161 and 158 fF in the first drawing, and the loops
+   cross at 17.8 and 8.5 MHz at tt (28.9 and 11.3 MHz on the schematic).
 
 6.9 Planted cascode fault lost once the OTA was drawn
    The planted fault that shortens the PMOS cascodes changed only ota.sch, and with the column on the
    extracted OTA it no longer reached any simulation. The rows of the layout script also carried their gate
    lengths as literals, so a length in the size table changed nothing. Every finger now takes its length
    from the table, and the fault changes the schematic and the table alike.
+
+6.10 Summing twist short of the bank trunks
+   The present OTA's rows are 27.5 um narrower than the first ones, and the twist of the summing nets, which
+   ended on the OTA's input trunks, stopped 3.4 um short of the summing trunks of the switch banks. LVS of
+   the integrator found sum_p and sum_n each in two pieces. The twist now runs on to whichever of the two
+   trunks lies further out.
+
+6.11 Summing nets joined to vcm with three tail rows
+   Three tail rows made the OTA's rows 78 um wide, and the riser from its input trunk to the summing twist
+   then ran over the vcm trunk of a switch bank, so LVS found both summing nets on vcm. The banks' trunks
+   keep their places whatever the OTA's width. The tail now takes as few rows as keep it within the width of
+   the folding rows (four rows of five units), and the script stops with an error wherever a riser from the
+   OTA meets a trunk of another net.
+
+6.12 Fold nodes 26 fF apart
+   In the first drawing foldp carried 116 fF and foldn 89 fF, 47 and 25 fF of it to vdd, because every
+   foldp track lay next to the m2 line of an n tap. The fold nets now trade track places from row to row,
+   and the present OTA gives 72 and 63 fF, 22 and 21 fF of it to vdd.

@@ -3,23 +3,21 @@
 
 # ---------------------------------------------------------------- OTA sizes
 # Finger width and length in um, fingers per unit and units per device, as
-# in the schematic. The folding sources, CMFB sinks and tail follow a change
-# of their unit count here alone.
+# in the schematic. The folding sources, the CMFB sinks, their references
+# and the tail follow a change of their unit count here alone.
 
 #   group      kind      width  length  fingers  units
 set sizes {
     input      nfetlvt   7.5    2       4        1
-    pcascode   pfetlvt   8      1       4        1
+    pcascode   pfetlvt   8      1       2        1
     ncascode   nfet      4      1       1        1
-    fold       pfet      1.5    4       2        16
-    tail       nfet      2      8       1        14
-    sink       nfet      2      8       1        1
-    cmfb       nfet      1      4       1        8
-    rfold      pfet      1.5    4       2        2
+    fold       pfet      1.5    6       1        14
+    tail       nfet      2      8       1        20
+    cmfb       nfet      1      4       1        4
+    rfold      pfet      1.5    6       1        2
     rpcascode  pfetlvt   7      1       1        1
     rncascode  nfet      0.9    1       1        1
-    rsink      nfet      2      8       1        1
-    rcmfb      nfet      1      4       1        1
+    rcmfb      nfet      1      4       1        2
     nswitch    nfet      0.42   0.15    1        1
     pswitch    pfetlvt   0.42   0.35    1        1
 }
@@ -35,14 +33,11 @@ set devices {
     M7      fold       foldn       vbp    vdd
     M23     fold       foldp       vbp    vdd
     M39     tail       tail        vbn    vss
-    M53     sink       sinkn       vbn    vss
-    M57     sink       sinkp       vbn    vss
     M61     cmfb       sinkn       cmfb   vss
     M66     cmfb       sinkp       cmfb   vss
     M87     rfold      cmref_fold  vbp    vdd
     M88     rpcascode  cmref       vcp    cmref_fold
     M89     rncascode  cmref       vcn    cmref_sink
-    M90     rsink      cmref_sink  vbn    vss
     M91     rcmfb      cmref_sink  cmref  vss
     M71     nswitch    rpt         c1     vcm
     M73     nswitch    rpb         c1     cmref
@@ -220,9 +215,37 @@ proc mim {x y width length} {
 # ---------------------------------------------------------------- device rows
 # A finger is {device width length gate terminal terminal}. Neighbours of
 # one size share a diffusion region where they share a net, and the row
-# breaks where they do not. The dummy at each end has all its terminals on the dummy net. It
-# shares the end region where that region is on the same net, and stands on
-# a diffusion of its own elsewhere.
+# breaks where they do not. The dummy at each end has all its terminals on
+# the dummy net. It shares the end region where that region is on the same
+# net, and stands on a diffusion of its own elsewhere.
+
+# Whether the finger at index, which starts an island, is turned round.
+# The run of fingers of its size on its two nets should end on a net that
+# the next finger shares, else start on the dummy net, else start on the
+# source, so that an even run keeps its drains inside.
+proc orientation {fingers index dummy} {
+    lassign [lindex $fingers $index] device width length gate first second
+    set pair [lsort [list $first $second]]
+    set end $index
+    while {$end < [llength $fingers]} {
+        lassign [lindex $fingers $end] - run_width run_length - run_first run_second
+        if {[list $run_width $run_length] ne [list $width $length] || [lsort [list $run_first $run_second]] ne $pair} {
+            break
+        }
+        incr end
+    }
+    set next {}
+    if {$end < [llength $fingers] && [lrange [lindex $fingers $end] 1 2] eq [list $width $length]} {
+        set next [lrange [lindex $fingers $end] 4 5]
+    }
+    set odd [expr {($end - $index) % 2}]
+    set scores {}
+    foreach {start other} [list $first $second $second $first] {
+        set last [expr {$odd ? $other : $start}]
+        lappend scores [expr {4 * ($last in $next) + 2 * ($start eq $dummy) + ($start eq $second)}]
+    }
+    return [expr {[lindex $scores 1] > [lindex $scores 0]}]
+}
 
 proc islands {fingers dummy} {
     set result {}
@@ -239,8 +262,7 @@ proc islands {fingers dummy} {
             if {[llength $regions]} {
                 lappend result [list {*}$size $regions $gates]
             }
-            set next [lrange [lindex $fingers [expr {$index + 1}]] 4 5]
-            if {$first in $next && $second ni $next} {
+            if {[orientation $fingers $index [expr {[llength $result] ? "" : $dummy}]]} {
                 lassign [list $second $first] first second
             }
             set regions [list $first]
@@ -502,6 +524,12 @@ proc units {group} {
     return [lindex [dict get $::groups $group] 4]
 }
 
+# Units of one finger are interleaved in pairs, so that neighbours share
+# their source region.
+proc step {group} {
+    return [expr {[lindex [dict get $::groups $group] 3] % 2 ? 2 : 1}]
+}
+
 proc kind {device} {
     return [lindex [dict get $::groups [lindex [dict get $::connections $device] 0]] 0]
 }
@@ -558,9 +586,11 @@ proc shares {count parts} {
 }
 
 # ---------------------------------------------------------------- OTA
-# Rows from the bottom: the vbn mirrors, the CMFB sinks, the input quad, the
-# NMOS cascodes and CMFB switches, the CMFB capacitors, then in the nwell the
-# PMOS switches, the PMOS cascodes and the folding sources.
+# Rows from the bottom: the tail, the CMFB sinks, the input quad, the NMOS
+# cascodes with the CMFB switches, the CMFB capacitors, then in the nwell
+# the PMOS switches with the PMOS cascodes, and the folding sources. Each
+# cascode shares a row with switches so that the output trunks stay short
+# and two rows of dummies are saved.
 
 load ota
 
@@ -568,52 +598,60 @@ set fold_rows 4
 set fold [shares [units fold] $fold_rows]
 set fold_reference [shares [units rfold] $fold_rows]
 set fold_items {}
+set fold_width 0
+
+# The fold nets trade track places from row to row, so that each lies next
+# to an n tap line as often as the other.
 for {set index 0} {$index < $fold_rows} {incr index} {
     set count [lindex $fold $index]
     set centre [lrepeat [lindex $fold_reference $index] M87]
     if {$index % 2} {
-        set units [palindrome M23 $count M7 $count 1 $centre]
+        set units [palindrome M23 $count M7 $count [step fold] $centre]
         set below {vdd vbp}
-        set above {foldn cmref_fold foldp}
+        set above {foldp cmref_fold foldn}
     } else {
-        set units [palindrome M7 $count M23 $count 1 $centre]
+        set units [palindrome M7 $count M23 $count [step fold] $centre]
         set below {foldn cmref_fold foldp}
         set above {vdd vbp}
     }
-    lappend fold_items [list row [kind M7] 0.6 [row_fingers $units] vdd $below $above] {tap n}
+    set fingers [row_fingers $units]
+    set fold_width [expr {max($fold_width, [row_width 0.6 $fingers vdd])}]
+    lappend fold_items [list row [kind M7] 0.6 $fingers vdd $below $above] {tap n}
 }
 
-set tail_first [expr {2 * ([units tail] / 4)}]
-set tail_second [expr {[units tail] - $tail_first}]
-set tail_low [row_fingers [concat M90 [lrepeat $tail_second M39]]]
-set tail_high [row_fingers [concat M53 [lrepeat $tail_first M39] M57]]
-set cmfb_row [row_fingers [concat M91 [palindrome M61 [units cmfb] M66 [units cmfb] 2 {}]]]
+# As few tail rows as keep within the width of the folding rows
+set tail_rows 1
+while {[row_width 0.6 [row_fingers [lrepeat [tcl::mathfunc::max {*}[shares [units tail] $tail_rows]] M39]] vss] > $fold_width} {
+    incr tail_rows
+}
+set tail_items {}
+foreach count [shares [units tail] $tail_rows] {
+    lappend tail_items [list row [kind M39] 0.6 [row_fingers [lrepeat $count M39]] vss {vbn vss} {tail}] {tap p}
+}
+
+# The reference sink stands in the middle of the CMFB sinks that copy it.
+set cmfb_row [row_fingers [palindrome M61 [units cmfb] M66 [units cmfb] [step cmfb] [lrepeat [units rcmfb] M91]]]
 
 set a [lindex [fingers M1] 0]
 set b [lindex [fingers M2] 0]
 
+# In the cascode rows the switches of side n are mirrored by those of side
+# p about the cascodes.
 set ota_items [list \
     {tap p} \
-    [list row [kind M39] 0.6 $tail_low vss {vbn vss} {tail cmref_sink}] \
-    {tap p} \
-    [list row [kind M39] 0.6 $tail_high vss {sinkn tail sinkp} {vss vbn}] \
-    {tap p} \
+    {*}$tail_items \
     [list row [kind M61] 0.6 $cmfb_row vss {vss cmfb cmref} {sinkn cmref_sink sinkp}] \
     {tap p} \
     [list row [kind M1] 0.6 [list $b $a $a $b] vss {foldn vss foldp} {inp tail inn}] \
     {tap p} \
     [list row [kind M1] 0.6 [list $a $b $b $a] vss {inp tail inn} {foldn vss foldp}] \
     {tap p} \
-    [list row [kind M5] 0.6 [row_fingers {M5 M89 M6}] vss {sinkn vss sinkp vcn cmref_sink} {outn cmref outp}] \
-    {tap p} \
-    [list row [kind M71] 0.7 [row_fingers {M79 M71 M75 M83 M81 M73 M77 M85}] vss {c1 c2 vss} \
-        {outp rpt vcm rnt outn cmfb rpb cmref rnb}] \
+    [list row [kind M5] 0.7 [row_fingers {M77 M85 M75 M83 M5 M89 M6 M79 M71 M81 M73}] vss \
+        {sinkn vss sinkp vcn cmref_sink c1 c2} {outp rpt vcm rnt outn cmfb rpb cmref rnb}] \
     [list mims $ota_mims {rpb rpt vss outp cmfb outn cmref rnt rnb}] \
     {space 0.6} {well} \
-    [list row [kind M72] 0.5 [row_fingers {M80 M72 M76 M84 M82 M74 M78 M86}] vdd \
-        {outp rpt vcm rnt outn cmfb rpb cmref rnb} {c1b c2b vdd}] \
-    {tap n} \
-    [list row [kind M3] 0.6 [row_fingers {M3 M88 M4}] vdd {outn cmref outp vcp} {foldn cmref_fold foldp vdd}] \
+    [list row [kind M72] 0.6 [row_fingers {M78 M86 M76 M84 M3 M88 M4 M80 M72 M82 M74}] vdd \
+        {outp rpt vcm rnt outn cmfb rpb cmref rnb vcp} {c1b c2b vdd foldn cmref_fold foldp}] \
     {tap n} \
     {*}$fold_items]
 
@@ -622,6 +660,11 @@ set ota_width 0
 foreach item $ota_items {
     if {[lindex $item 0] eq "row"} {
         lassign $item - kind gap fingers dummy
+        foreach finger $fingers {
+            if {[kind [lindex $finger 0]] ne $kind} {
+                error "[lindex $finger 0] of kind [kind [lindex $finger 0]] in a row of $kind"
+            }
+        }
         set ota_width [expr {max($ota_width, [row_width $gap $fingers $dummy])}]
         puts "ota row $kind: [lmap finger $fingers {format %s/%g [lindex $finger 0] [lindex $finger 2]}]"
     }
@@ -951,11 +994,35 @@ set mirror 0
 set right_extents [half]
 set mirror ""
 
-# twists of the summing and output nets, ending on the OTA's trunks
+# The trunks of the banks and reset gates keep their places whatever the
+# OTA's width, while the risers from the OTA's trunks move with it. A riser
+# that lands on such a trunk shorts two nets, so it stops the script.
+lassign $left_extents bank_trunks reset_trunks
+proc riser {net layer x low high} {
+    foreach extents [list $::bank_trunks $::reset_trunks] {
+        dict for {trunk place} $extents {
+            lassign $place trunk_x trunk_low trunk_high
+            if {$x > 0} {
+                set trunk_x [expr {-$trunk_x}]
+                if {[dict exists $::swapped $trunk]} {
+                    set trunk [dict get $::swapped $trunk]
+                }
+            }
+            if {$trunk ne $net && abs($x - $trunk_x) < 0.8 && $low < $trunk_high + 0.5 && $high > $trunk_low - 0.5} {
+                error "riser of $net at x = $x um meets the trunk of $trunk"
+            }
+        }
+    }
+    wire $net $layer 0.4 $x $low $x $high
+}
+
+# Twists of the summing and output nets. The summing twist runs on to the
+# OTA's input trunk or the bank's summing trunk, whichever lies further out.
+set reach [expr {max([ota_trunk inn], -[lindex [dict get $bank_trunks sum_n] 0])}]
 lassign $sum_twist high low
 set outer [expr {-[dict get $sum_buses sum_p]}]
 set inner [expr {-[dict get $sum_buses sum_n]}]
-twist sum_p sum_n m4 m3 $outer [ota_trunk inn] $high $low
+twist sum_p sum_n m4 m3 $outer $reach $high $low
 foreach x [list -$outer $outer] {
     via via4 $x $high
 }
@@ -975,7 +1042,7 @@ foreach x [list -$inner $inner] {
 foreach {port net y} [list inp sum_n [lindex $sum_twist 1] inn sum_p [lindex $sum_twist 1] \
                            outp outp [lindex $out_twist 1] outn outn [lindex $out_twist 1]] {
     set x [ota_trunk $port]
-    wire $net m3 0.4 $x [expr {$ota_top + 1.0}] $x $y
+    riser $net m3 $x [expr {$ota_top + 1.0}] $y
     vias $x $y m3 m4
 }
 
@@ -983,7 +1050,6 @@ foreach {port net y} [list inp sum_n [lindex $sum_twist 1] inn sum_p [lindex $su
 # Supply, reset and clock lines in m2 join the trunks of both halves and the
 # OTA's. The inputs cross over at the top as the summing nets do below.
 
-lassign $left_extents bank_trunks reset_trunks
 set span [expr {[tcl::mathfunc::max {*}[lmap net [dict keys $supply_lines] {expr {abs([ota_trunk $net])}}]] + 0.6}]
 dict for {net y} $supply_lines {
     wire $net m2 0.4 -$span $y $span $y
@@ -995,7 +1061,7 @@ dict for {net y} $supply_lines {
         }
     }
     set x [ota_trunk $net]
-    wire $net m3 0.4 $x [expr {$ota_top + 1.0}] $x $y
+    riser $net m3 $x [expr {$ota_top + 1.0}] $y
     via via2 $x $y
     pin $net m2 [expr {-$span + 0.2}] $y
 }
