@@ -1,4 +1,4 @@
-* conv.sp: three 64-cycle conversions at 5, 50 and 95 % of full scale
+* conv.sp: three 64-cycle conversions at 50, 95 and 5 % of full scale
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench/sources.spice
 .include bench/pixel.spice
@@ -7,22 +7,30 @@
 .param vdd=1.8
 
 * ---------------------------------------------------------------- signal
-* Rows of 64 cycles last 78 clock cycles (19.5 us) from the edge at 2.125 us.
-* The level changes between rows, before each row's transfer.
-vlevel   level  0  pwl(0 0.05 21.6u 0.05 21.7u 0.50 41.1u 0.50 41.2u 0.95)
+* The first row starts from idle and the 5 % row follows the full-scale one.
+* Each level is set in the first cycle of its row, while rowrst is high.
+.param cycles=64
+vlevel   level  0  pwl(0 0.50 {first_edge+row+50n} 0.50 {first_edge+row+150n} 0.95
++                      {first_edge+2*row+50n} 0.95 {first_edge+2*row+150n} 0.05)
 
-.save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
+.save v(pix) v(clk) v(vcm) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
++ v(xcol.cdsp) v(xcol.cdsn)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
+
+.tran 10n {first_edge + 3 * row + 100n}
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu
-tran 10n 60.7u
+run
 let az = v(xcol.az)
 let sin = v(xcol.sin)
 let p1 = v(xcol.p1)
-wrdata conv.txt pix az sin rowrst rowtx p1 done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+let cdsp = v(xcol.cdsp)
+let cdsn = v(xcol.cdsn)
+wrdata conv.txt pix clk vcm az sin rowrst rowtx p1 done cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+rusage all
 .endc
 .end

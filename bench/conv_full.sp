@@ -8,21 +8,27 @@
 .param len1_level=0 len0_level=0 start_stop=2.3u start_after=0
 
 * ---------------------------------------------------------------- signal
-* The row lasts 1038 clock cycles (259.5 us) from the edge at 2.125 us.
+.param cycles=1024
 vlevel   level  0  0.40
 
-.save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
+.save v(pix) v(clk) v(vcm) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
++ v(xcol.cdsp) v(xcol.cdsn)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
+
+.tran 10n {first_edge + row + 100n}
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu
-tran 10n 261.75u
+run
 let az = v(xcol.az)
 let sin = v(xcol.sin)
 let p1 = v(xcol.p1)
-wrdata conv.txt pix az sin rowrst rowtx p1 done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+let cdsp = v(xcol.cdsp)
+let cdsn = v(xcol.cdsn)
+wrdata conv.txt pix clk vcm az sin rowrst rowtx p1 done cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+rusage all
 .endc
 .end

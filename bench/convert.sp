@@ -11,14 +11,14 @@
 
 * ---------------------------------------------------------------- signal
 * The pixel takes any step, negative or beyond full scale, so the count's
-* clipping at 0 and 1023 can be seen. The row runs from the edge at 2.125 us
-* to the end of done, cycles + 14 clock cycles later.
+* clipping at 0 and 1023 can be seen.
 vlevel   level  0  {input_mv / 500}
 
-.save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
+.save v(pix) v(clk) v(vcm) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
++ v(xcol.cdsp) v(xcol.cdsn)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 
-.tran 10n {2.225u + (cycles + 14) * 250n}
+.tran 10n {first_edge + row + 100n}
 .option klu
 
 .control
@@ -29,6 +29,9 @@ run
 let az = v(xcol.az)
 let sin = v(xcol.sin)
 let p1 = v(xcol.p1)
-wrdata conv.txt pix az sin rowrst rowtx p1 done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+let cdsp = v(xcol.cdsp)
+let cdsn = v(xcol.cdsn)
+wrdata conv.txt pix clk vcm az sin rowrst rowtx p1 done cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+rusage all
 .endc
 .end

@@ -27,5 +27,6 @@ let cds_cm = (v(xcol.cdsp) + v(xcol.cdsn)) / 2
 let int_cm = (v(xcol.intp) + v(xcol.intn)) / 2
 let clock = v(clk)
 wrdata startup.txt supply reference clock cds_cm int_cm
+rusage all
 .endc
 .end

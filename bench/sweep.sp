@@ -7,26 +7,39 @@
 .param vdd=1.8
 
 * ---------------------------------------------------------------- signal
-* Twelve 64-cycle rows of 19.5 us from the edge at 2.125 us. Around each of
-* the three levels the input rises by a third of a code from row to row.
-vlevel   level  0  pwl(0 0.050000 21.125u 0.050000 21.225u 0.055208 40.625u 0.055208 40.725u 0.060417 
-+        60.125u 0.060417 60.225u 0.065625 79.625u 0.065625 79.725u 0.500000 99.125u 0.500000 99.225u 0.505208 
-+        118.625u 0.505208 118.725u 0.510417 138.125u 0.510417 138.225u 0.515625 
-+        157.625u 0.515625 157.725u 0.950000 177.125u 0.950000 177.225u 0.955208 
-+        196.625u 0.955208 196.725u 0.960417 216.125u 0.960417 216.225u 0.965625)
+* Twelve 64-cycle rows. Around each of the three levels the input rises by a
+* third of a code from row to row, in the first cycle of the row.
+.param cycles=64
+vlevel   level  0  pwl(0 0.050000 {first_edge+1*row+50n} 0.050000 {first_edge+1*row+150n} 0.055208
++        {first_edge+2*row+50n} 0.055208 {first_edge+2*row+150n} 0.060417
++        {first_edge+3*row+50n} 0.060417 {first_edge+3*row+150n} 0.065625
++        {first_edge+4*row+50n} 0.065625 {first_edge+4*row+150n} 0.500000
++        {first_edge+5*row+50n} 0.500000 {first_edge+5*row+150n} 0.505208
++        {first_edge+6*row+50n} 0.505208 {first_edge+6*row+150n} 0.510417
++        {first_edge+7*row+50n} 0.510417 {first_edge+7*row+150n} 0.515625
++        {first_edge+8*row+50n} 0.515625 {first_edge+8*row+150n} 0.950000
++        {first_edge+9*row+50n} 0.950000 {first_edge+9*row+150n} 0.955208
++        {first_edge+10*row+50n} 0.955208 {first_edge+10*row+150n} 0.960417
++        {first_edge+11*row+50n} 0.960417 {first_edge+11*row+150n} 0.965625)
 
-.save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
+.save v(pix) v(clk) v(vcm) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
++ v(xcol.cdsp) v(xcol.cdsn)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
+
+.tran 10n {first_edge + 12 * row + 100n}
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu
-tran 10n 236.20u
+run
 let az = v(xcol.az)
 let sin = v(xcol.sin)
 let p1 = v(xcol.p1)
-wrdata conv.txt pix az sin rowrst rowtx p1 done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+let cdsp = v(xcol.cdsp)
+let cdsn = v(xcol.cdsn)
+wrdata conv.txt pix clk vcm az sin rowrst rowtx p1 done cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+rusage all
 .endc
 .end

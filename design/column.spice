@@ -10,7 +10,7 @@
 .include comparator.spice
 .include clkgen.spice
 
-.subckt column pix clk rst_n start len1 len0 ibias vrefp vrefn vcm
+.subckt column pix clk rst_n start len1 len0 slow_cds ibias vrefp vrefn vcm
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done rowrst rowtx vdd vss
 
 * ---------------------------------------------------------------- bias and line load
@@ -46,12 +46,12 @@ cw_q       q      vss  10f
 xbuf_clk    clk     vss vss vdd vdd clk_l    sky130_fd_sc_hd__buf_1
 xbuf_q      q       vss vss vdd vdd q_l      sky130_fd_sc_hd__buf_1
 
-aadc [clk_l rst_n start len1 len0 q_l] [dclk drst dstart dlen1 dlen0 dq] logic_in
+aadc [clk_l rst_n start len1 len0 slow_cds q_l] [dclk drst dstart dlen1 dlen0 dslow dq] logic_in
 .model logic_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=50p fall_delay=50p
 
 * ---------------------------------------------------------------- logic
 * One input and one output vector, in the port order of column_cosim.
-alogic [dclk drst dstart dlen1 dlen0 dq]
+alogic [dclk drst dstart dlen1 dlen0 dslow dq]
 +      [drowrst drowtx daz dsin dint_rst dconv dhalf ddone dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] column_logic
 .model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_cosim.vvp"] delay=100p
 

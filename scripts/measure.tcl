@@ -247,6 +247,77 @@ proc measure::sample_timing {table conversion threshold} {
 }
 
 # ---------------------------------------------------------------- settling
+# The residual of a settling waveform at time edge is its value there less the
+# level that it tends to. That level is extrapolated from the values at edge and
+# one and two periods earlier, on the assumption that the waveform approaches it
+# as one exponential over those two periods, so that the ratio of the two steps
+# is exp(-period/tau) and lies between 0 and 1. The three samples lie at one
+# clock phase, so ripple at the clock rate, such as that of the free-running
+# CMFB, cancels in the steps. Steps within floor are the simulator's own
+# resolution, and a waveform whose two steps both lie within it is taken as
+# settled, with its last step as the residual. Any other pair of steps that
+# gives no ratio between 0 and 1 (a turn, a ramp or a growth) fails, because
+# then the level cannot be extrapolated.
+proc measure::exponential_residual {times values edge period {floor 2e-6}} {
+    if {$period <= 0} {
+        error "the period must be positive, not $period"
+    }
+    set now [value_at $times $values $edge]
+    set one [value_at $times $values [expr {$edge - $period}]]
+    set two [value_at $times $values [expr {$edge - 2 * $period}]]
+    set last_step [expr {$now - $one}]
+    set step_before [expr {$one - $two}]
+    if {abs($last_step) <= $floor && abs($step_before) <= $floor} {
+        return [dict create residual $last_step ratio 0.0 level $now]
+    }
+    set ratio [expr {$step_before == 0 ? Inf : $last_step / $step_before}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error "the steps before [format %.4g $edge] s ([format %.3g $step_before] and [format %.3g $last_step]) are no exponential approach"
+    }
+    set residual [expr {-$last_step * $ratio / (1 - $ratio)}]
+    return [dict create residual $residual ratio $ratio level [expr {$now - $residual}]]
+}
+
+# Settling of the differential CDS output at the az and sin edges of one
+# conversion, and the error of its common mode from VCM there. Each edge is
+# read lead seconds before the switch moves, and the period is that of the
+# clock before it.
+proc measure::sampling_settling {table conversion threshold {lead 2e-9}} {
+    set time [column $table time]
+    set positive [column $table cdsp]
+    set negative [column $table cdsn]
+    set reference [column $table vcm]
+    set clock_fall [crossings $time [column $table clk] $threshold fall]
+    set differential [lmap p $positive n $negative {expr {$p - $n}}]
+    set result [dict create]
+    foreach edge_name {az sin} {
+        set edge [dict get $conversion ${edge_name}_time]
+        set last_fall [last_before $clock_fall $edge]
+        set period [expr {$last_fall - [last_before $clock_fall $last_fall]}]
+        set at [expr {$edge - $lead}]
+        set settling [exponential_residual $time $differential $at $period]
+        dict set result settle_$edge_name [dict get $settling residual]
+        dict set result ratio_$edge_name [dict get $settling ratio]
+        dict set result cm_$edge_name [expr {([value_at $time $positive $at] + [value_at $time $negative $at]) / 2.0 \
+            - [value_at $time $reference $at]}]
+    }
+    return $result
+}
+
+# Worst residual and worst common-mode error over the edges of several
+# conversions, each picked by magnitude with its sign.
+proc measure::worst_settling {settlings} {
+    set residuals {}
+    set common_modes {}
+    foreach settling $settlings {
+        foreach edge {az sin} {
+            lappend residuals [dict get $settling settle_$edge]
+            lappend common_modes [dict get $settling cm_$edge]
+        }
+    }
+    return [dict create residual [worst_abs $residuals] cm [worst_abs $common_modes]]
+}
+
 # The last of the sample times at which the values lie more than band from the
 # reference, or the first sample time if none does. A value still outside at
 # the last sample has not settled.

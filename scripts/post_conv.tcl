@@ -15,7 +15,7 @@ if {![info exists env(SIGNOFF_VDD)]} {
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 set full_scale 0.5
 
-set needed {time pix az sin rowrst rowtx p1 done}
+set needed {time pix clk vcm az sin rowrst rowtx p1 done cdsp cdsn}
 for {set bit 0} {$bit < 10} {incr bit} {
     lappend needed d$bit
 }
@@ -27,6 +27,8 @@ if {[catch {
         error "$path holds [llength $results] conversions, not $expected"
     }
     set timings [lmap conversion $results {measure::sample_timing $table $conversion $threshold}]
+    set settlings [lmap conversion $results {measure::sampling_settling $table $conversion $threshold}]
+    set worst [measure::worst_settling $settlings]
 } message]} {
     puts stderr "post_conv: $message"
     exit 1
@@ -34,7 +36,7 @@ if {[catch {
 
 # ---------------------------------------------------------------- figures
 
-foreach conversion $results timing $timings {
+foreach conversion $results timing $timings settling $settlings {
     measure::figure input_mv [expr {1e3 * ([dict get $conversion reset_level] - [dict get $conversion signal_level])}]
     measure::figure count [dict get $conversion count] %d
     measure::figure ideal_count [dict get $conversion ideal]
@@ -42,4 +44,14 @@ foreach conversion $results timing $timings {
     measure::figure reset_to_az_ns [expr {1e9 * [dict get $timing reset_to_az]}]
     measure::figure transfer_to_sin_ns [expr {1e9 * [dict get $timing transfer_to_sin]}]
     measure::figure p1_to_sample_ns [expr {1e9 * [dict get $timing p1_to_sample]}]
+    foreach edge {az sin} {
+        measure::figure settle_${edge}_uv [expr {1e6 * [dict get $settling settle_$edge]}]
+        measure::figure ratio_${edge} [dict get $settling ratio_$edge]
+        measure::figure cm_${edge}_mv [expr {1e3 * [dict get $settling cm_$edge]}]
+    }
 }
+
+# ---------------------------------------------------------------- worst edges
+
+measure::figure settle_worst_uv [expr {1e6 * [dict get $worst residual]}]
+measure::figure cm_worst_mv [expr {1e3 * [dict get $worst cm]}]
