@@ -66,13 +66,21 @@ test residual-settled {steps within the floor read as settled} -body {
     list [uv [dict get $result residual]] [dict get $result ratio]
 } -result {-0.50 0.0}
 
-test residual-ramp {a ramp is no exponential approach and fails} -body {
-    measure::exponential_residual {0 250e-9 500e-9} {0.8 0.80001 0.80002} 500e-9 250e-9
-} -returnCodes error -match glob -result {*no exponential approach}
+test residual-ramp {a ramp is bounded as a decay of 0.8 a period} -body {
+    set result [measure::exponential_residual {0 250e-9 500e-9} {0.8 0.80001 0.80002} 500e-9 250e-9]
+    list [uv [dict get $result residual]] [dict get $result ratio]
+} -result {-40.00 0.8}
 
-test residual-turn {a waveform that turns back fails} -body {
-    measure::exponential_residual {0 250e-9 500e-9} {0.8 0.80005 0.80001} 500e-9 250e-9
-} -returnCodes error -match glob -result {*no exponential approach}
+test residual-turn {a waveform that turns back is bounded by its last step, with its sign} -body {
+    list [uv [dict get [measure::exponential_residual {0 250e-9 500e-9} {0.8 0.80005 0.80001} 500e-9 250e-9] residual]] \
+        [uv [dict get [measure::exponential_residual {0 250e-9 500e-9} {0.8 0.79995 0.79999} 500e-9 250e-9] residual]]
+} -result {160.00 -160.00}
+
+test residual-slow-ratio {a valid ratio slower than the bound is kept} -body {
+    lassign [approach 0.0 1e-3 1200e-9] times values
+    set result [measure::exponential_residual $times $values 1500e-9 250e-9]
+    list [within [dict get $result residual] [expr {1e-3 * exp(-1500.0 / 1200)}] 0.002] [format %.3f [dict get $result ratio]]
+} -result {1 0.812}
 
 test residual-outside {an edge too early for two periods fails} -body {
     lassign [approach 0.25 2e-3 170e-9] times values
