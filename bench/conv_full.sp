@@ -5,7 +5,7 @@
 .include design/column.spice
 .include bench/column_bench.spice
 .param vdd=1.8
-.param len1_level=0 len0_level=0 start_stop=2.3u start_after=0
+.param len1_level=0 len0_level=0 start_stop={start_at + 300n} start_after=0
 
 * ---------------------------------------------------------------- signal
 .param cycles=1024

@@ -7,7 +7,7 @@
 .param vdd=1.8
 .param input_mv=250 cycles=64
 .param len1_level={cycles < 100 ? 1 : 0} len0_level={(cycles == 256 || cycles == 16) ? 1 : 0}
-.param start_stop=2.3u start_after=0
+.param start_stop={start_at + 300n} start_after=0
 
 * ---------------------------------------------------------------- signal
 * The pixel takes any step, negative or beyond full scale, so the count's

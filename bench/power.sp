@@ -5,7 +5,7 @@
 .include design/column.spice
 .include bench/column_bench.spice
 .param vdd=1.8
-.param start_stop=2.3u start_after=0
+.param start_stop={start_at + 300n} start_after=0
 
 * ---------------------------------------------------------------- signal
 * Half scale, one row from first_edge to the end of done.
@@ -20,15 +20,17 @@ vlevel   level  0  0.50
 * ---------------------------------------------------------------- figures
 * The supply feeds the pixel follower too, whose current the column load sets.
 * The references' share is added because their buffers serve the column alone.
-.meas tran supply_uw avg par('-i(vsupply) * {vdd} * 1e6') from={first_edge} to={first_edge + row}
-.meas tran vcm_uw    avg par('-i(vvcm) * {vcm_level} * 1e6') from={first_edge} to={first_edge + row}
-.meas tran vrefp_uw  avg par('-i(vvrefp) * {vrefp_level} * 1e6') from={first_edge} to={first_edge + row}
-.meas tran vrefn_uw  avg par('-i(vvrefn) * {vrefn_level} * 1e6') from={first_edge} to={first_edge + row}
-.meas tran column_uw param='supply_uw + vcm_uw + vrefp_uw + vrefn_uw'
+.meas tran supply_avg avg i(vsupply) from={first_edge} to={first_edge + row}
+.meas tran vcm_avg    avg i(vvcm)    from={first_edge} to={first_edge + row}
+.meas tran vrefp_avg  avg i(vvrefp)  from={first_edge} to={first_edge + row}
+.meas tran vrefn_avg  avg i(vvrefn)  from={first_edge} to={first_edge + row}
+.meas tran supply_uw  param='-supply_avg * vdd * 1e6'
+.meas tran vcm_uw     param='-vcm_avg * vcm_level * 1e6'
+.meas tran vrefp_uw   param='-vrefp_avg * vrefp_level * 1e6'
+.meas tran vrefn_uw   param='-vrefn_avg * vrefn_level * 1e6'
+.meas tran column_uw  param='supply_uw + vcm_uw + vrefp_uw + vrefn_uw'
 
-.control
-set num_threads=1
-run
-rusage all
-.endc
+* In batch mode ngspice runs this deck's .tran itself and prints its CPU time
+* (rusage) after the measures. A .control section here would run first and
+* print zeros.
 .end

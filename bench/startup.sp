@@ -6,11 +6,13 @@
 .include bench/column_bench.spice
 .param vdd=1.8
 .param ramp_from=0 ramp_start=1u ramp_time=5u
-.param len1_level=1 len0_level=1 reset_end=6.5u start_at=7u
+.param len1_level=1 len0_level=1 reset_end=6.5u start_at=1 start_stop=2
 
 * ---------------------------------------------------------------- signal
-* The supply reaches 90 % at 5.5 us. Reset ends after the ramp and 16-cycle
-* rows run from 7 us.
+* The supply reaches 90 % at 5.5 us and reset ends at 6.5 us. No row starts,
+* because every az opening moves the CDS output common mode by about 20 mV for
+* a cycle, which is the sequence and not the start-up. The column idles in
+* autozero with its integrator in reset.
 vlevel   level  0  0.5
 
 .save v(vdd) v(vcm) v(clk) v(xcol.cdsp) v(xcol.cdsn) v(xcol.intp) v(xcol.intn)

@@ -197,6 +197,50 @@ Each failure met while the first cut was built is kept here with its cause and i
    with 1 mOhm paths, held the plate and gave -0.11 pA. The droop is now read from that one operating point,
    with its resolution of 0.11 pA, 7 uV of droop over 256 us.
 
+4.15 Autozero opened before it settled
+   With az opening in cycle 5 and sin in cycle 12, the first row at tt still moved by 680 uV a cycle at the az
+   edge, 0.73 mV from its settled level, with the output common mode 25 mV below VCM. That residual is frozen
+   on Cf with the autozero gain of 2, and the offset bench read -2.08 mV held at zero input. The cycles are now
+   constants of the logic (AZ_OPEN and SIN_OPEN), set by the settling rule at ss_hot to A = 9 and S = 18, and
+   the conv bench prints the residual at both edges of each row. At ss_hot, A = 8 leaves 106 uV at the first
+   row's az edge and S = 17 leaves 176 uV at the sin edge of the 95 % row.
+
+4.16 Line ramp from gmin
+   The settling figures at the sin edge grew as the CDS output settled, because the line kept falling by about
+   11 uV a cycle at every corner. ngspice puts gmin across every junction, and the 1 pS of the reset device
+   drains about 1.5 pA from the floating diffusion. The column benches set gmin to 0.01 pS, which leaves under
+   3 uV a cycle at ss_hot and ff_hot.
+
+4.17 First row started from the operating point
+   The operating point leaves the CMFB nodes, the summing nodes and the floating diffusion at arbitrary levels
+   (output common mode 1.57 V at ss_hot, line at 0 V). Started 1.1 us after reset, the first row at ss_hot
+   saw a common mode 158 mV above VCM in cycle 3 and 6.8 mV below it when az opened in cycle 10. The column
+   now idles for 8 us before its first row, and the CDS output common mode is within 1 mV of VCM from 6 us at
+   tt, ss_cold and ss_hot. The diffusion starts a full-scale step below its reset level, the lowest level the
+   line reaches in use.
+
+4.18 Input plates floating while idle
+   With az closed and sin open while idle, the first row at ss_hot had its common mode 20 mV below VCM in
+   cycle 6 and 6.8 mV below it in cycle 10, with 69 uV of differential residual there. Both Cin plates had
+   floated while idle, and sin stepped them both to their working levels at once. The logic now keeps sin
+   closed while idle too, and the first row reads 2.3 mV and 45 uV at its az edge in cycle 9.
+
+4.19 Settling figure lost on a second mode
+   At tt the sin edge of the first row followed a fast overshoot with a slow tail (steps of +48, -5 and
+   -8 uV), so the two steps before the edge gave no ratio between 0 and 1 and the conv post failed. Such a
+   pair is now bounded by letting the last step decay by 0.8 a cycle, slower than any mode seen in the
+   column benches, which reads 33 uV there.
+
+4.20 Single-row benches never started
+   Moving the first row to 8 us left power, conv_full and convert with start falling at 2.3 us, before it
+   rose, and ngspice took the non-increasing PWL without an error. The power bench then read 77.3 uW of an
+   idle column. start now falls 300 ns after start_at, and the power bench reads 80.3 uW at tt.
+
+4.21 Start-up figure set by the sequence
+   Each az opening moves the CDS output common mode by about 21 mV for a cycle at ss_hot, so with rows
+   running through the start-up bench its figure was the time of the last az opening in the run (22.0 us
+   with 20-cycle overheads, against 20). The start-up bench now runs no row, and reads 3.2 us at ss_hot.
+
 5. Open
 =======
 
