@@ -29,7 +29,7 @@ sprobe_p     probe_p  xcol.intp  probe_on 0  probe
 sprobe_n     probe_n  xcol.intn  probe_on 0  probe
 .model probe sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-.save v(pix) v(clk) v(vcm) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done) v(xcol.q)
+.save v(pix) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done) v(xcol.q)
 + v(xcol.intp) v(xcol.intn) v(xcol.cdsp) v(xcol.cdsn)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 
@@ -49,7 +49,7 @@ let intp = v(xcol.intp)
 let intn = v(xcol.intn)
 let cdsp = v(xcol.cdsp)
 let cdsn = v(xcol.cdsn)
-wrdata offset.txt pix clk vcm az sin rowrst rowtx p1 done q intp intn cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+wrdata offset.txt pix az sin rowrst rowtx p1 done q intp intn cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 rusage all
 .endc
 .end

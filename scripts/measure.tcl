@@ -247,13 +247,13 @@ proc measure::sample_timing {table conversion threshold} {
 }
 
 # ---------------------------------------------------------------- settling
-# The residual of a settling waveform at time edge is its value there less the
-# level that it tends to. That level is extrapolated from the values at edge and
-# one and two periods earlier, on the assumption that the waveform approaches it
-# as one exponential over those two periods, so that the ratio of the two steps
-# is exp(-period/tau) and lies between 0 and 1. The three samples lie at one
-# clock phase, so ripple at the clock rate, such as that of the free-running
-# CMFB, cancels in the steps.
+# The residual of a settling waveform at its last sample is its value there
+# less the level that it tends to. That level is extrapolated from three
+# samples one clock period apart, on the assumption that the waveform
+# approaches it as one exponential over those two periods, so that the ratio of
+# the two steps is exp(-period/tau) and lies between 0 and 1. The samples lie at
+# one clock phase, so ripple at the clock rate, such as that of the
+# free-running CMFB, cancels in the steps.
 #
 # Two steps within floor are the simulator's own resolution, and the waveform
 # is taken as settled, with its last step as the residual. Two steps that give
@@ -262,13 +262,11 @@ proc measure::sample_timing {table conversion threshold} {
 # decay assumed for the column: its CMFB corrects about half of a common-mode
 # error each cycle, and the slowest ratio seen in the conversion benches is
 # about 0.77.
-proc measure::exponential_residual {times values edge period {floor 2e-6} {slowest 0.8}} {
-    if {$period <= 0} {
-        error "the period must be positive, not $period"
+proc measure::exponential_residual {times values sample_times {floor 2e-6} {slowest 0.8}} {
+    if {[llength $sample_times] != 3} {
+        error "three sample times are needed, not [llength $sample_times]"
     }
-    set now [value_at $times $values $edge]
-    set one [value_at $times $values [expr {$edge - $period}]]
-    set two [value_at $times $values [expr {$edge - 2 * $period}]]
+    lassign [lmap time $sample_times {value_at $times $values $time}] two one now
     set last_step [expr {$now - $one}]
     set step_before [expr {$one - $two}]
     if {abs($last_step) <= $floor && abs($step_before) <= $floor} {
@@ -282,24 +280,56 @@ proc measure::exponential_residual {times values edge period {floor 2e-6} {slowe
     return [dict create residual $residual ratio $ratio level [expr {$now - $residual}]]
 }
 
+# The time at which a falling edge of a piecewise-linear source starts: the
+# last time point before its crossing at which it has not yet fallen. ngspice
+# places a time point there, so the waveforms need no interpolation.
+proc measure::fall_start {times values crossing} {
+    if {[lindex $times 1] >= $crossing} {
+        error "no time point before the edge at $crossing"
+    }
+    set index 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $index > 1} {
+        set middle [expr {($index + $high) / 2}]
+        if {[lindex $times $middle] < $crossing} {
+            set index $middle
+        } else {
+            set high $middle
+        }
+    }
+    while {$index > 0 && [lindex $values $index] < [lindex $values $index-1]} {
+        incr index -1
+    }
+    return [lindex $times $index]
+}
+
 # Settling of the differential CDS output at the az and sin edges of one
 # conversion, and the error of its common mode from VCM there. Each edge is
-# read lead seconds before the switch moves, and the period is that of the
-# clock before it.
-proc measure::sampling_settling {table conversion threshold {lead 2e-9}} {
+# read where the bench clock starts to fall before the switch moves, and one
+# and two clock periods earlier.
+proc measure::sampling_settling {table conversion threshold} {
     set time [column $table time]
+    set clock [column $table clock]
     set positive [column $table cdsp]
     set negative [column $table cdsn]
     set reference [column $table vcm]
-    set clock_fall [crossings $time [column $table clk] $threshold fall]
+    set clock_fall [crossings $time $clock $threshold fall]
     set differential [lmap p $positive n $negative {expr {$p - $n}}]
     set result [dict create]
     foreach edge_name {az sin} {
         set edge [dict get $conversion ${edge_name}_time]
-        set last_fall [last_before $clock_fall $edge]
-        set period [expr {$last_fall - [last_before $clock_fall $last_fall]}]
-        set at [expr {$edge - $lead}]
-        set settling [exponential_residual $time $differential $at $period]
+        set falls {}
+        foreach fall $clock_fall {
+            if {$fall < $edge} {
+                lappend falls $fall
+            }
+        }
+        if {[llength $falls] < 3} {
+            error "fewer than three clock edges before the $edge_name edge at $edge"
+        }
+        set samples [lmap fall [lrange $falls end-2 end] {fall_start $time $clock $fall}]
+        set settling [exponential_residual $time $differential $samples]
+        set at [lindex $samples end]
         dict set result settle_$edge_name [dict get $settling residual]
         dict set result ratio_$edge_name [dict get $settling ratio]
         dict set result cm_$edge_name [expr {([value_at $time $positive $at] + [value_at $time $negative $at]) / 2.0 \

@@ -15,7 +15,7 @@ if {![info exists env(SIGNOFF_VDD)]} {
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 set full_scale 0.5
 
-set needed {time pix clk vcm az sin rowrst rowtx p1 done cdsp cdsn}
+set needed {time pix clock vcm az sin rowrst rowtx p1 done cdsp cdsn}
 for {set bit 0} {$bit < 10} {incr bit} {
     lappend needed d$bit
 }
