@@ -20,6 +20,11 @@ vlevel   level  0  pwl(0 0.50 {first_edge+row+50n} 0.50 {first_edge+row+150n} 0.
 .tran 10n {first_edge + 3 * row + 100n}
 .option klu
 
+* Trapezoidal integration rings by up to 20 uV from one clock cycle to the
+* next at ff_hot, which the settling figures would take for a slow tail. Gear
+* damps it for about a third more CPU.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

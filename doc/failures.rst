@@ -201,7 +201,7 @@ Each failure met while the first cut was built is kept here with its cause and i
    With az opening in cycle 5 and sin in cycle 12, the first row at tt still moved by 680 uV a cycle at the az
    edge, 0.73 mV from its settled level, with the output common mode 25 mV below VCM. That residual is frozen
    on Cf with the autozero gain of 2, and the offset bench read -2.08 mV held at zero input. The cycles are now
-   constants of the logic (AZ_OPEN and SIN_OPEN), set by the settling rule at ss_hot to A = 9 and S = 18, and
+   constants of the logic (AZ_OPEN and SIN_OPEN), set by the settling rule to A = 9 and S = 20 (4.22), and
    the conv bench prints the residual at both edges of each row. At ss_hot, A = 8 leaves 106 uV at the first
    row's az edge and S = 17 leaves 176 uV at the sin edge of the 95 % row.
 
@@ -228,8 +228,8 @@ Each failure met while the first cut was built is kept here with its cause and i
 4.19 Settling figure lost on a second mode
    At tt the sin edge of the first row followed a fast overshoot with a slow tail (steps of +48, -5 and
    -8 uV), so the two steps before the edge gave no ratio between 0 and 1 and the conv post failed. Such a
-   pair is now bounded by letting the last step decay by 0.8 a cycle, slower than any mode seen in the
-   column benches, which reads 33 uV there.
+   pair is now bounded by letting the last step decay by 0.8 a cycle, about as slowly as the output common
+   mode does in the column benches, which read 33 uV there.
 
 4.20 Single-row benches never started
    Moving the first row to 8 us left power, conv_full and convert with start falling at 2.3 us, before it
@@ -240,6 +240,15 @@ Each failure met while the first cut was built is kept here with its cause and i
    Each az opening moves the CDS output common mode by about 21 mV for a cycle at ss_hot, so with rows
    running through the start-up bench its figure was the time of the last az opening in the run (22.0 us
    with 20-cycle overheads, against 20). The start-up bench now runs no row, and reads 3.2 us at ss_hot.
+
+4.22 Settling figure at ff_hot set by integration ringing
+   With S = 18 the conv bench read 220 uV at the sin edge of the first row at ff_hot, against 45 uV at
+   ss_hot. The steps of the CDS output before the edge were -10.3 and -9.9 uV, and a run with sin held four
+   cycles longer showed steps of -13, -8, +5 and -8 uV after it, and up to 20 uV from cycle to cycle in the
+   5 % row: trapezoidal integration rang at that level, so the ratio of two steps meant nothing. Gear
+   integration, or reltol at 1e-4 for twice the CPU, gave -11.1, -9.4, -4.9 and -2.6 uV in the same run.
+   The conv bench now uses Gear, for about a third more CPU. The 95 % row still steps by -13.8 uV twice
+   before S = 19, a second mode that the extrapolation bounds at 55 uV, so S is 20.
 
 5. Open
 =======

@@ -25,7 +25,7 @@ module column_logic (
     // The benches derive their row timing from sin_cycle in
     // bench/column_bench.spice, which must equal SIN_OPEN.
     localparam logic [10:0] AZ_OPEN  = 11'd9;
-    localparam logic [10:0] SIN_OPEN = 11'd18;
+    localparam logic [10:0] SIN_OPEN = 11'd20;
     localparam logic [10:0] PRESET   = SIN_OPEN + 11'd1;
 
     if (AZ_OPEN < 5)

@@ -259,9 +259,8 @@ proc measure::sample_timing {table conversion threshold} {
 # is taken as settled, with its last step as the residual. Two steps that give
 # no ratio between 0 and 1 show a turn or a second mode. The residual is then
 # bounded by taking the last step to decay by slowest each period, the slowest
-# decay assumed for the column: its CMFB corrects about half of a common-mode
-# error each cycle, and the slowest ratio seen in the conversion benches is
-# about 0.77.
+# decay assumed for the column. Its slowest loop is the common mode, whose
+# error falls by 0.7 to 0.83 a cycle in the conversion benches.
 proc measure::exponential_residual {times values sample_times {floor 2e-6} {slowest 0.8}} {
     if {[llength $sample_times] != 3} {
         error "three sample times are needed, not [llength $sample_times]"

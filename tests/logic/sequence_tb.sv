@@ -185,6 +185,8 @@ module sequence_tb;
     initial begin
         repeat (2) @(negedge clk);
         expect_known();
+        expect_bit("az in reset", az, 1'b1);
+        expect_bit("sin in reset", sin, 1'b1);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
         expect_known();
