@@ -247,6 +247,110 @@ proc measure::sample_timing {table conversion threshold} {
 }
 
 # ---------------------------------------------------------------- settling
+# The residual of a settling waveform at its last sample is its value there
+# less the level that it tends to. That level is extrapolated from three
+# samples one clock period apart, on the assumption that the waveform
+# approaches it as one exponential over those two periods, so that the ratio of
+# the two steps is exp(-period/tau) and lies between 0 and 1. The samples lie at
+# one clock phase, so ripple at the clock rate, such as that of the
+# free-running CMFB, cancels in the steps.
+#
+# Two steps within floor are the simulator's own resolution, and the waveform
+# is taken as settled, with its last step as the residual. Two steps that give
+# no ratio between 0 and 1 show a turn or a second mode. The residual is then
+# bounded by taking the last step to decay by slowest each period, the slowest
+# decay assumed for the column. Its slowest loop is the common mode, whose
+# error falls by 0.7 to 0.83 a cycle in the conversion benches.
+proc measure::exponential_residual {times values sample_times {floor 2e-6} {slowest 0.8}} {
+    if {[llength $sample_times] != 3} {
+        error "three sample times are needed, not [llength $sample_times]"
+    }
+    lassign [lmap time $sample_times {value_at $times $values $time}] two one now
+    set last_step [expr {$now - $one}]
+    set step_before [expr {$one - $two}]
+    if {abs($last_step) <= $floor && abs($step_before) <= $floor} {
+        return [dict create residual $last_step ratio 0.0 level $now]
+    }
+    set ratio [expr {$step_before == 0 ? Inf : $last_step / $step_before}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        set ratio $slowest
+    }
+    set residual [expr {-$last_step * $ratio / (1 - $ratio)}]
+    return [dict create residual $residual ratio $ratio level [expr {$now - $residual}]]
+}
+
+# The time at which a falling edge of a piecewise-linear source starts: the
+# last time point before its crossing at which it has not yet fallen. ngspice
+# places a time point there, so the waveforms need no interpolation.
+proc measure::fall_start {times values crossing} {
+    if {[lindex $times 1] >= $crossing} {
+        error "no time point before the edge at $crossing"
+    }
+    set index 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $index > 1} {
+        set middle [expr {($index + $high) / 2}]
+        if {[lindex $times $middle] < $crossing} {
+            set index $middle
+        } else {
+            set high $middle
+        }
+    }
+    while {$index > 0 && [lindex $values $index] < [lindex $values $index-1]} {
+        incr index -1
+    }
+    return [lindex $times $index]
+}
+
+# Settling of the differential CDS output at the az and sin edges of one
+# conversion, and the error of its common mode from VCM there. Each edge is
+# read where the bench clock starts to fall before the switch moves, and one
+# and two clock periods earlier.
+proc measure::sampling_settling {table conversion threshold} {
+    set time [column $table time]
+    set clock [column $table clock]
+    set positive [column $table cdsp]
+    set negative [column $table cdsn]
+    set reference [column $table vcm]
+    set clock_fall [crossings $time $clock $threshold fall]
+    set differential [lmap p $positive n $negative {expr {$p - $n}}]
+    set result [dict create]
+    foreach edge_name {az sin} {
+        set edge [dict get $conversion ${edge_name}_time]
+        set falls {}
+        foreach fall $clock_fall {
+            if {$fall < $edge} {
+                lappend falls $fall
+            }
+        }
+        if {[llength $falls] < 3} {
+            error "fewer than three clock edges before the $edge_name edge at $edge"
+        }
+        set samples [lmap fall [lrange $falls end-2 end] {fall_start $time $clock $fall}]
+        set settling [exponential_residual $time $differential $samples]
+        set at [lindex $samples end]
+        dict set result settle_$edge_name [dict get $settling residual]
+        dict set result ratio_$edge_name [dict get $settling ratio]
+        dict set result cm_$edge_name [expr {([value_at $time $positive $at] + [value_at $time $negative $at]) / 2.0 \
+            - [value_at $time $reference $at]}]
+    }
+    return $result
+}
+
+# Worst residual and worst common-mode error over the edges of several
+# conversions, each picked by magnitude with its sign.
+proc measure::worst_settling {settlings} {
+    set residuals {}
+    set common_modes {}
+    foreach settling $settlings {
+        foreach edge {az sin} {
+            lappend residuals [dict get $settling settle_$edge]
+            lappend common_modes [dict get $settling cm_$edge]
+        }
+    }
+    return [dict create residual [worst_abs $residuals] cm [worst_abs $common_modes]]
+}
+
 # The last of the sample times at which the values lie more than band from the
 # reference, or the first sample time if none does. A value still outside at
 # the last sample has not settled.
