@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl layout layout-plot test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 clean
+.PHONY: all netlists rtl layout layout-plot test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times clean
 
 all: netlists rtl layout
 
@@ -102,6 +102,17 @@ convert: all
 
 review-r1 review-r2 review-r3 review-r7: all
 	tclsh scripts/review.tcl $(@:review-%=%)
+
+# Each block's bench at the three crossings of the supply and temperature
+# ranges that the sign-off corners leave out. The verdict, failures too, is
+# kept in doc/crossings.txt, and make stops with signoff's status.
+crossings: all
+	@set -o pipefail; { echo "# Written by make crossings from: signoff run review/crossings.toml -v, $$(date -u '+%F %H:%M UTC')"; \
+	  signoff run review/crossings.toml -v 2>&1; } | tee doc/crossings.txt
+
+# CPU and elapsed minutes per bench of the last signoff run, for the README.
+bench-times:
+	tclsh scripts/bench_times.tcl build/signoff/akecds/spec
 
 clean:
 	rm -rf build

@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------- bench_times.tcl
+# Table of CPU and elapsed minutes per bench from a signoff run folder, for
+# the README.
+#
+#   tclsh scripts/bench_times.tcl [build/signoff/akecds/spec]
+#
+# Each run folder of a bench holds the deck signoff wrote (run.sp), ngspice's
+# log (run.log) and the measurement's log (post.log). CPU is the last 'Total
+# analysis time' that ngspice prints in run.log; elapsed is from the deck's
+# time stamp to the measurement log's. A deck with no log, a log with no CPU
+# line or a run with no measurement log stops the script with its path.
+
+proc cpu_seconds {log} {
+    set channel [open $log]
+    set seconds ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^Total analysis time \(seconds\) = ([0-9.eE+-]+)} $line -> value]} {
+            set seconds $value
+        }
+    }
+    close $channel
+    if {$seconds eq ""} {
+        error "$log: no 'Total analysis time' line, so the run's CPU time is unknown"
+    }
+    return $seconds
+}
+
+proc bench_times {spec} {
+    if {![file isdirectory $spec]} {
+        error "$spec: no such run folder"
+    }
+    set rows {}
+    foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
+        set decks [lsort [glob -nocomplain -directory $bench */run.sp]]
+        if {![llength $decks]} {
+            continue
+        }
+        set cpu 0.0
+        set elapsed 0.0
+        set longest 0.0
+        set longest_run ""
+        foreach deck $decks {
+            set run [file dirname $deck]
+            foreach name {run.log post.log} {
+                if {![file exists [file join $run $name]]} {
+                    error "$run: no $name"
+                }
+            }
+            set cpu [expr {$cpu + [cpu_seconds [file join $run run.log]]}]
+            set seconds [expr {[file mtime [file join $run post.log]] - [file mtime $deck]}]
+            set elapsed [expr {$elapsed + $seconds}]
+            if {$seconds >= $longest} {
+                set longest $seconds
+                set longest_run [file tail $run]
+            }
+        }
+        lappend rows [list [file tail $bench] [llength $decks] $cpu $elapsed $longest $longest_run]
+    }
+    if {![llength $rows]} {
+        error "$spec: no bench run folder with a deck"
+    }
+    return $rows
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set spec [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/akecds/spec"}]
+    if {[catch {bench_times $spec} rows]} {
+        puts stderr "bench_times: $rows"
+        exit 1
+    }
+    puts "| bench | runs | CPU minutes, all runs | elapsed minutes, all runs | longest run, elapsed minutes |"
+    puts "|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row bench runs cpu elapsed longest longest_run
+        puts [format "| %s | %d | %.1f | %.1f | %.1f (%s) |" $bench $runs [expr {$cpu / 60.0}] \
+            [expr {$elapsed / 60.0}] [expr {$longest / 60.0}] $longest_run]
+    }
+}
