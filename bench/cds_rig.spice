@@ -19,8 +19,8 @@ xbias    ibias vbl vbn vbp vcn vcp vdd 0  bias
 * the first operating point has the pixel in reset and the amplifiers in
 * autozero, and .control sets it for the operating point of each state.
 .param row_start = 10u
-.param cycle_a   = 9
-.param cycle_s   = 20
+.param cycle_a   = 10
+.param cycle_s   = 22
 .param az_open   = {row_start + (cycle_a - 0.5) * period}
 .param sin_open  = {row_start + (cycle_s - 0.5) * period}
 .param tx_start  = {row_start + cycle_a * period}

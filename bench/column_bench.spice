@@ -8,7 +8,7 @@
 * lasts N + sin_cycle + 2 clocks, and with slow_cds each of the first
 * sin_cycle + 1 cycles takes two. start_at is a whole number of clock
 * periods, so the first row starts on the rising edge half a period later.
-.param sin_cycle=20 cycles=64
+.param sin_cycle=22 cycles=64
 .param row_clocks={cycles + sin_cycle + 2 + slow_level * (sin_cycle + 1)}
 .param row={row_clocks * clock_period}
 .param first_edge={start_at + clock_period / 2}

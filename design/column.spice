@@ -24,7 +24,7 @@ xcds    pix vcm az azb sin sinb cdsp cdsn c1 c1b c2 c2b vbn vbp vcn vcp vdd vss 
 xint    cdsp cdsn dacap dacan dacbp dacbn intp intn p1 p1b p1d p1db p2 p2b p2d p2db
 +       int_rst int_rstb vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd vss  integrator
 xcmp    intp intn p1 q qb vdd vss  comparator
-xdac    q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd vss  fbdac
+xdac    qr qrb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd vss  fbdac
 xclk    clk conv c1 c1b c2 c2b p1 p1b p1d p1db p2 p2b p2d p2db vdd vss  clkgen
 
 * ---------------------------------------------------------------- estimated wire loads
@@ -52,14 +52,14 @@ aadc [clk_l rst_n start len1 len0 slow_cds q_l] [dclk drst dstart dlen1 dlen0 ds
 * ---------------------------------------------------------------- logic
 * One input and one output vector, in the port order of column_cosim.
 alogic [dclk drst dstart dlen1 dlen0 dslow dq]
-+      [drowrst drowtx daz dsin dint_rst dconv dhalf ddone dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] column_logic
++      [ddecision drowrst drowtx daz dsin dint_rst dconv dhalf ddone dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] column_logic
 .model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_cosim.vvp"] delay=100p
 
 * ---------------------------------------------------------------- logic outputs
 * The result and done leave the column for the digital periphery without a
 * driver of their own.
-adac [drowrst drowtx daz dsin dint_rst dconv dhalf ddone dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+    [rowrst_l rowtx_l az_l sin_l int_rst_l conv_l half_l done d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic_out
+adac [ddecision drowrst drowtx daz dsin dint_rst dconv dhalf ddone dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
++    [decision_l rowrst_l rowtx_l az_l sin_l int_rst_l conv_l half_l done d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 xdrv_az      az_l       vss vss vdd vdd az        sky130_fd_sc_hd__buf_2
@@ -72,5 +72,10 @@ xdrv_conv    conv_l     vss vss vdd vdd conv      sky130_fd_sc_hd__buf_1
 xdrv_half    half_l     vss vss vdd vdd half      sky130_fd_sc_hd__buf_1
 xdrv_rowrst  rowrst_l   vss vss vdd vdd rowrst    sky130_fd_sc_hd__buf_2
 xdrv_rowtx   rowtx_l    vss vss vdd vdd rowtx     sky130_fd_sc_hd__buf_2
+
+* The feedback DAC takes the decision that the counter counted, registered on
+* the falling edge before p2, so a late decision cannot differ between them.
+xdrv_qr      decision_l vss vss vdd vdd qr        sky130_fd_sc_hd__buf_1
+xdrv_qrb     decision_l vss vss vdd vdd qrb       sky130_fd_sc_hd__inv_1
 
 .ends column

@@ -5,7 +5,7 @@
 
 module column_cosim (
     input  logic [6:0]  controls,
-    output logic [17:0] results
+    output logic [18:0] results
 );
 
     column_logic logic_core (
@@ -15,6 +15,7 @@ module column_cosim (
         .len      (controls[3:2]),
         .slow_cds (controls[1]),
         .q        (controls[0]),
+        .decision (results[18]),
         .rowrst   (results[17]),
         .rowtx    (results[16]),
         .az       (results[15]),

@@ -18,14 +18,15 @@ module column_logic (
     output logic       conv,
     output logic       half,
     output logic       done,
+    output logic       decision,
     output logic [9:0] d
 );
 
     // ---------------------------------------------------------------- sampling cycles
     // The benches derive their row timing from sin_cycle in
     // bench/column_bench.spice, which must equal SIN_OPEN.
-    localparam logic [10:0] AZ_OPEN  = 11'd9;
-    localparam logic [10:0] SIN_OPEN = 11'd20;
+    localparam logic [10:0] AZ_OPEN  = 11'd10;
+    localparam logic [10:0] SIN_OPEN = 11'd22;
     localparam logic [10:0] PRESET   = SIN_OPEN + 11'd1;
 
     if (AZ_OPEN < 5)
@@ -135,6 +136,19 @@ module column_logic (
             az  <= cycle < AZ_OPEN || (cycle == AZ_OPEN && repeat_cycle);
             sin <= cycle < SIN_OPEN || (cycle == SIN_OPEN && repeat_cycle);
         end
+    end
+
+    // ---------------------------------------------------------------- decision
+    // The comparator's decision is registered on the falling edge that counts
+    // it, and the feedback DAC takes this register rather than the comparator.
+    // A decision that resolves just at that edge is then the same in the count
+    // and in the charge that p2 moves, whichever way the register takes it.
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            decision <= 1'b0;
+        else
+            decision <= q;
     end
 
     // ---------------------------------------------------------------- counter

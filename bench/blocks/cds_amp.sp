@@ -15,8 +15,8 @@
 * (cycle_s), as in the sequencer.
 .param tclk    = 250n
 .param t0      = 8u
-.param cycle_a = 9
-.param cycle_s = 20
+.param cycle_a = 10
+.param cycle_s = 22
 .param trow    = {(cycle_s + 68) * tclk}
 .param edge    = 0.5n
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {csload.sch: column line current sink} 0 -260 0 0 0.4 0.4 {}
-T {three 1/4 fingers against the 1/4 diode in bias, 3 uA} 60 60 0 0 0.25 0.25 {}
+T {six 1/4 fingers against the 1/4 diode in bias, 6 uA: the line slews at 0.75 V/us into 2 pF and Cin} 60 60 0 0 0.25 0.25 {}
 T {L = 4 um keeps the line current flat over the 0.5 V signal swing} 60 90 0 0 0.25 0.25 {}
 T {vbl filter} -400 -120 0 0 0.3 0.3 {}
 T {high_po 0.35/285, about 265 kOhm} -560 45 0 0 0.2 0.2 {}
@@ -15,10 +15,10 @@ C {devices/ipin.sym} -180 -140 0 0 {name=p2 lab=vbl}
 C {devices/iopin.sym} -180 -100 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=4
-W=3
-nf=3
+W=6
+nf=6
 mult=1
-ad=0.58 as=0.58 pd=5.16 ps=5.16
+ad=1.16 as=1.16 pd=10.32 ps=10.32
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8

@@ -17,8 +17,9 @@ module sequence_tb;
     logic [1:0] len = 2'd3;
     logic       slow_cds = 1'b0;
     logic       q = 1'b0;
-    logic       rowrst, rowtx, az, sin, int_rst, conv, half, done;
+    logic       rowrst, rowtx, az, sin, int_rst, conv, half, done, decision;
     logic [9:0] d;
+    logic       q_sampled = 1'b0;
 
     int errors = 0;
     int conversions = 0;
@@ -47,7 +48,7 @@ module sequence_tb;
     // ---------------------------------------------------------------- q stimulus
     // pattern 0: alternate, 1: always 1, 2: always 0, 3: one in three
 
-    function automatic logic decision(input int at);
+    function automatic logic next_q(input int at);
         case (pattern)
             0: return at % 2;
             1: return 1'b1;
@@ -88,7 +89,8 @@ module sequence_tb;
     always @(negedge clk) begin
         if (cycle == 1)
             expected_count = 0;
-        q <= decision(cycle + 1);
+        q_sampled = q;
+        q <= next_q(cycle + 1);
         if (cycle > P && cycle <= P + row_length && q && expected_count < 1023)
             expected_count++;
     end
@@ -120,6 +122,7 @@ module sequence_tb;
         if (rst_n) begin
             expect_bit("az", az, cycle < A || (cycle == A && first));
             expect_bit("sin", sin, cycle < S || (cycle == S && first));
+            expect_bit("decision", decision, q_sampled);
         end
     end
 
@@ -150,9 +153,9 @@ module sequence_tb;
     // ---------------------------------------------------------------- rows
 
     task automatic expect_known;
-        if ($isunknown({rowrst, rowtx, az, sin, int_rst, conv, half, done, d})) begin
+        if ($isunknown({rowrst, rowtx, az, sin, int_rst, conv, half, done, decision, d})) begin
             errors++;
-            $display("an output is unknown in reset: %b", {rowrst, rowtx, az, sin, int_rst, conv, half, done, d});
+            $display("an output is unknown in reset: %b", {rowrst, rowtx, az, sin, int_rst, conv, half, done, decision, d});
         end
     endtask
 

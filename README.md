@@ -23,41 +23,48 @@ integrator state.
 ## Sequence
 
 A row starts when `start` is sampled high on a rising clock edge, and its cycles count from that edge. The
-cycles in which `az` and `sin` open are the constants A = 9 and S = 20 of `rtl/column_logic.sv` (`AZ_OPEN` and
+cycles in which `az` and `sin` open are the constants A = 10 and S = 22 of `rtl/column_logic.sv` (`AZ_OPEN` and
 `SIN_OPEN`), and `sin_cycle` in `bench/column_bench.spice` must equal S, because every column bench takes its
-row timing from it. A row of N cycles therefore lasts N + S + 2 = N + 22 clocks. Each sampling switch opens on
-a falling clock edge. The phases of a row are listed in the following table.
+row timing from it (`make unit` checks that the benches' copies of A and S equal the logic's). A row of N
+cycles therefore lasts N + S + 2 = N + 24 clocks. Each sampling switch opens on a falling clock edge. The
+phases of a row are listed in the following table.
 
 | cycles | phase | controls |
 |---|---|---|
 | 1 to 3 | pixel reset | `rowrst` high, `az` and `sin` closed, `int_rst` high |
-| 4 to 8 | settle | the line and the autozero loop settle |
-| 9 (A) | sample reset | `az` opens on the falling edge |
-| 10 to 14 (A + 1 to A + 5) | transfer | `rowtx` high |
-| 15 to 19 | settle | the line and the CDS output settle |
-| 20 (S) | hold | `sin` opens on the falling edge |
-| 21 (S + 1) | preset | `int_rst` low, `conv` and `half` high |
-| 22 to 21 + N | convert | one decision counted on each falling edge |
-| 22 + N | done | `d[9:0]` latched, `done` high |
+| 4 to 9 | settle | the line and the autozero loop settle |
+| 10 (A) | sample reset | `az` opens on the falling edge |
+| 11 to 15 (A + 1 to A + 5) | transfer | `rowtx` high |
+| 16 to 21 | settle | the line and the CDS output settle |
+| 22 (S) | hold | `sin` opens on the falling edge |
+| 23 (S + 1) | preset | `int_rst` low, `conv` and `half` high |
+| 24 to 23 + N | convert | one decision counted on each falling edge |
+| 24 + N | done | `d[9:0]` latched, `done` high |
 
 While the column is idle, `az` and `sin` stay closed, so the amplifier rests in autozero with both input
 plates at their working levels and a first row finds its loops settled. A `start` held high begins the next
 row in the done cycle. The count saturates at 1023, and an input below zero counts 0.
 
+The logic registers each comparator decision on the falling edge that counts it, and the feedback DAC takes
+that register (`decision`) rather than the comparator, so a decision that resolves only as p1 ends is the
+same in the count and in the charge that p2 moves.
+
 A and S are set by the settling rule: at each `az` and `sin` opening the differential CDS output lies within
 50 uV of its settled value and the output common mode within 5 mV of VCM, for a first row from idle and for a
 row after a full-scale row. The conv bench prints both figures at each edge of its three rows (50 %, then
-95 %, then 5 % of full scale), and the rows `cds_settle` and `cds_settle_cm` hold them at every corner.
-A = 9 is the smallest `az` cycle that meets the rule at ss_hot, where A = 8 leaves 106 uV at the first row.
-S = 18 meets it at ss_hot, but at ff_hot the 95 % row still settles in a second, slower mode at the `sin`
-edge, which the extrapolation bounds at 55 uV for S = 19. S = 20 reads within 50 uV at every corner, and
-keeps the row overhead at 22 cycles. The conv bench integrates with Gear, because trapezoidal integration
-rings by up to 20 uV from cycle to cycle at ff_hot.
+95 %, then 5 % of full scale), and the rows `cds_settle` and `cds_settle_cm` hold them at every corner. With
+the noise changes (Cin = Cf = 6 pF on the 2 pF line) the line slews at about 0.4 V/us on a 3 uA column
+load, and A = 9 and S = 20 left 276 uV at the `sin` edge of the 95 % row at ss_hot. With the 6 uA load of
+the plan's power budget, the same A and S left 61 uV at the `az` edge of the first row and 58 uV at the
+`sin` edge of the 95 % row; A = 11 and S = 22 left 30 and 58 uV. A = 10 and S = 22 read at most 39 uV
+and 3.8 mV at the four corners (`signoff sim signoff/akecds.toml conv` of 2026-12-23, before the decision
+register), with the row overhead at the limit of 24 cycles. The conv bench integrates with Gear, because
+trapezoidal integration rings by up to 20 uV from cycle to cycle at ff_hot.
 
 With `slow_cds` high when `start` is sampled, each of cycles 1 to S + 1 lasts two clocks. `az` and `sin` open
 on the second falling edge of their cycle, and the preset takes the second clock of cycle S + 1, so the
 preset step is integrated once. At an 8 MHz clock the pixel and CDS phases then keep their 4 MHz timing, and a
-row lasts N + 2S + 3 = N + 43 clocks. The conv_fast bench sets it.
+row lasts N + 2S + 3 = N + 47 clocks. The conv_fast bench sets it.
 
 ## Results
 
