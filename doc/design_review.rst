@@ -126,8 +126,7 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
 ==========================
 
 The first cut was reviewed by running its noise and offset benches and reading their logs, and the revised plan
-was read once more. The findings on the noise estimate and its levers are listed in the following table, with
-the runs that cover them.
+was read once more. The findings S1 to S9 are listed in the following table, with the runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +137,20 @@ the runs that cover them.
      - Severity
      - Fix
      - Covered by, result
+   * - S1
+     - The autozero opened before it settled: in the first row from idle the differential CDS output was
+       0.75 mV and falling when az opened in cycle 5, and the output common mode 83 mV from VCM. Frozen with
+       the autozero gain of 2, that explains most of the -2.04 mV held at zero input, -4.2 counts at 1024
+       cycles.
+     - blocking (conversion_full)
+     - A and S are constants of the logic set by the settling rule (50 uV differential and 5 mV common mode
+       at every sampling edge, at every corner, from idle and after a full-scale row), with S + 2 at most
+       24. With the noise changes the line needed the 6 uA column load of the plan's budget, and A = 10,
+       S = 22 (design failures 5.4 and 5.5).
+     - Rows cds_settle and cds_settle_cm of the project's configuration, from the conv bench's residuals at
+       both edges of each row. ``signoff sim`` of conv at the four corners, 2026-12-23: at most 39 uV
+       (ss_hot, az edge of the first row) and 3.8 mV (ss_cold), met. The offset bench at tt with A = 9 and
+       S = 20: CDS offset -0.13 to -0.29 mV over 24 samples, within 0.5 mV. conversion_full: CI_CONV_FULL.
    * - S2
      - The OTA's noise factor was about 3, its output saw about 0.2 pF in autozero, and vbl carried the bias
        diode's noise to the column load (74 uV on the line).
@@ -148,6 +161,8 @@ the runs that cover them.
        Runs of 2026-12-22 on this tree (``signoff sim`` at each corner): 107.6 uV at ss_cold and ss_hot,
        116.2 uV at tt and 124.3 uV at ff_hot, all at 85 C, met; the input pair leads the autozero term and the
        pixel follower and column load the transfer term.
+       With A = 10, S = 22 and the 6 uA column load of S1, ``signoff sim`` of noise at ff_hot on 2026-12-23
+       read 124.2 uV. CI_NOISE
    * - S3
      - The estimate read the line at pix and added the switches' kT/C by hand.
      - risk (noise, both ways)
@@ -155,6 +170,44 @@ the runs that cover them.
        bench-only behavioural sources, with every device in each run and no kT/C added.
      - tests/noise.test checks the combination on a hand-written run folder (r = 2, 16 cycles), and a
        missing, garbled, short or unknown run, which must fail. ``make unit`` passes it.
+   * - S4
+     - The first CI took 67 of its 120 minutes, and conv_full alone about 55 minutes of CPU (3.2 s a clock
+       cycle) and 83 elapsed on the crowded cores, before the extracted integrator and the model's runs.
+     - risk (every landing)
+     - A CI budget of 100 minutes, the column at about 2 s of CPU a clock cycle at tt with the extracted
+       integrator, faults on rows whose bench takes at most two minutes of CPU.
+     - Every bench prints ngspice's CPU time (rusage), and ``make bench-times`` tabulates CPU and elapsed
+       minutes per bench from a signoff run folder into the README. CI_TIMES
+   * - S5
+     - The switched-capacitor CMFB corrected about a quarter of its error a cycle, so 83 mV of common mode
+       took 10 cycles to reach 5 mV, which with the noise changes overran the 24-cycle overhead.
+     - risk (row overhead)
+     - CMFB refresh capacitors equal to the sense capacitors (9 x 9 um MIM each), and A and S set at ss_hot
+       with the noise changes in place.
+     - tb_integrator's common-mode error went from -19.4 to -0.43 mV at tt. Row cds_settle_cm at the four
+       corners (``signoff sim`` of conv, 2026-12-23): within 3.9 mV of VCM at every edge, met.
+   * - S6
+     - With A and S in cycles, the 8 MHz stretch halves every CDS window, leaving about 15 mV at 95 %.
+     - risk (conversion_8mhz)
+     - A ``slow_cds`` input holds each CDS cycle for two clocks, so only the conversion runs at 8 MHz.
+     - conv_fast sets it; ``make logic`` checks both settings cycle by cycle and the edge times of the CDS
+       phases against the 4 MHz row (SEQUENCE PASS). conversion_8mhz stays a stretch row: CI_8MHZ.
+   * - S7
+     - With only the integrator drawn, the CDS amplifier's OTA had no extracted view.
+     - blocking (ota_gain_cds on extracted)
+     - The OTA is drawn as its own subcell and listed with its layout beside the integrator, so both uses
+       run on it, with a configuration of its own (signoff/ota.toml, ota_alone) and one for the integrator
+       (signoff/integrator.toml, int_loop).
+     - ota_cds and ota_int at the four corners on the extracted OTA and integrator, and the two configurations
+       with DRC, LVS and their rows. CI_LAYOUT
+   * - S8
+     - A swapped pair of identical units is no layout fault: LVS merges parallel units, and a
+       capacitance-only extraction of identical units moves no figure.
+     - risk (the planted layout fault)
+     - The planted slip opens the connection of one side's summing bus, a change of connectivity on one
+       side (tests/faults/open_sum_bus.patch on the layout script).
+     - The fault's run in signoff/integrator.toml must turn lvs:integrator from passing to failing.
+       CI_FAULT
    * - S9
      - PMOS sources at a third of the input's transconductance need about 0.7 V of overdrive, and the
        sampled noise under a load is F kT/C whatever the current.

@@ -300,10 +300,16 @@ Each failure met while the first cut was built is kept here with its cause and i
    The conv bench now uses Gear, for about a third more CPU. The 95 % row still steps by -13.8 uV twice
    before S = 19, a second mode that the extrapolation bounds at 55 uV, so S is 20.
 
-5. Open
-=======
+4.26 Bias settling read on clock spikes
+   At the three crossings tb_bias read 25.4 us of settling, the same at each, against 20. vcn was flat
+   within 2 uV from 5 us to the end, but the CMFB clocks kick it by up to 12 mV at their edges, and the
+   bench took the last time point, on an edge, as the final value and every spike as unsettled. Each level
+   is now read once a clock period, 60 ns after the k1 edge, and the bench reads 1.8 us at ss_cold_low_rc.
 
-5.1 Input noise of 304 uV rms at 85 C against 150 uV
+5. Noise, settling and offset
+=============================
+
+5.1 Input noise of 304 uV rms at 85 C against 150 uV (met: 5.1, last paragraph)
    The OTA's noise frozen at az and sin release reads 205 and 141 uV at ss_hot, and the line 152 uV, against
    91 and 38 uV in the plan. The OTA outputs see little capacitance in autozero and transfer, so its wide-band
    noise is sampled, and vbl carries the bias generator's noise to the column load. Tried with the first
@@ -331,18 +337,21 @@ Each failure met while the first cut was built is kept here with its cause and i
    ======= =================================================================== =================
 
    Cin = Cf = 5 pF read 129.1 uV at ff. The noise row is met at every corner, within the design aim of
-   135 uV, and ff at 85 C is the worst.
+   135 uV, and ff at 85 C is the worst. With A = 10, S = 22 and the 6 uA column load of 5.5 the noise
+   bench reads 107.2 uV at ss_hot (A = 9, S = 20, 3 uA) and 124.2 uV at ff_hot (A = 10, S = 22, 6 uA).
 
-5.2 A 1024-cycle conversion 4.5 counts low at tt
+5.2 A 1024-cycle conversion 4.5 counts low at tt (cause: 4.18, fixed)
    conv_full counts 400 against 404.53 at 40 % of full scale at tt, against 2 counts. The offset bench shows
    the CDS amplifier holding -2.08 mV at zero input at tt (mean of 24 samples, sigma 0.19 mV), which is -4.3
    counts at 1024 cycles but only -0.27 count at 64, so the conversion row does not see it. The lvt
    integrator switches of 2.7 left it at -4.53 counts. Starting the first row after the start-up time (20 us
    in place of 2 us) moved the CDS offset to -2.3 to -2.5 mV on two samples, so it is not left over from the
    start-up. The CDS block bench, with bench pulse sources for az and sin, reads +0.2 to +0.9 mV at the
-   first conversion cycle, so the cause lies in what differs in the column; it is not found yet.
+   first conversion cycle, so the cause lies in what differs in the column. It was the autozero still
+   settling when az opened in cycle 5 (4.18). With A = 9 and S = 20 the offset bench read a CDS offset
+   of -0.13 to -0.29 mV over its 24 samples at tt, within the 0.5 mV that conversion_full needs.
 
-5.3 CDS settling with the noise changes needs later A and S
+5.3 CDS settling with the noise changes needs later A and S (fixed in 5.4 and 5.5)
    Cin = Cf = 6 pF on a 2 pF line, the 1 pF output load and the 2 uA output branches slow the CDS amplifier.
    At ss_hot, for a full-scale first row, the differential output is within 50 uV of its settled value at
    the falling edge of cycle 8 in autozero (76 uV at cycle 7, time constant about 285 ns), and its common
@@ -356,6 +365,39 @@ Each failure met while the first cut was built is kept here with its cause and i
    5 % and 58 against 59.23 at 95 %, so the conversion row is missed until A and S move. In its first row
    the line comes up from 0 V only after rowrst, and the autozero still carries 18 mV when az opens. The
    noise estimate does not depend on A and S.
+
+5.4 Sampling edges 276 uV from settled with A = 9 and S = 20
+   On the merged design (noise changes, extracted OTA and integrator) the conv bench read 80, 102, 50 and
+   276 uV at tt, ff_hot, ss_cold and ss_hot against 50, the last at the sin edge of the 95 % row. That row's
+   line fell at about 0.4 V/us for 1.2 us before it settled: the 3 uA column load discharges the 2 pF line
+   and the 6 pF of Cin. The first row's az edge carried 110 uV at ss_hot, the OTA's output tracking the
+   current that the line's tail after reset draws through Cin.
+
+5.5 Column load at 6 uA, A = 10 and S = 22
+   Three attempts, conv bench, worst settling figure at ss_hot (signoff sim of 2026-12-23):
+
+   ======= ============================================================ ==================================
+   attempt change                                                       settling, uV
+   ======= ============================================================ ==================================
+   1       column load 6 uA, the plan's budget (six 1/4 fingers),       61 at az of the first row, 58 at
+           A = 9, S = 20                                                sin of the 95 % row
+   2       as 1 with A = 11, S = 22                                     30 at az, 58 at sin
+   3       as 1 with A = 10, S = 22                                     39 at az, 22 at sin; 24, 17 and
+                                                                        26 at tt, ss_cold and ff_hot
+   ======= ============================================================ ==================================
+
+   The common mode stays within 3.9 mV of VCM at every edge. The row overhead S + 2 is 24 cycles, the
+   most that the settling rule allows, and the column load adds about 5 uW.
+
+5.6 Counter and DAC on different decisions
+   With A = 9 and S = 20 at tt the 5 % row counted 2 against 3.19. Its 25 mV input brings the integrator to
+   within a millivolt of the comparator's threshold at the tenth decision (u = a((k + 1) x - VFS/2) is zero
+   for k = 9 at x = VFS/20), and the comparator resolved only as p1 fell, at the falling edge on which the
+   logic counts. The logic read 0 while the DAC, which took the comparator's latch directly, moved the
+   charge of a 1 in p2, so the count lost one decision. The logic now registers each decision on that edge,
+   and the DAC takes the register (``decision``), so both always use the same value. The logic test checks
+   the register against the input at every falling edge.
+
 
 6. Layout
 =========

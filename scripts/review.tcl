@@ -20,7 +20,7 @@ proc copy_tree {target} {
         file mkdir [file join $target [file dirname $name]]
         file copy -force [file join $::root $name] [file join $target $name]
     }
-    exec make -C $target netlists rtl >@ stdout 2>@ stderr
+    exec make -C $target netlists rtl layout >@ stdout 2>@ stderr
 }
 
 proc edit {path from to} {

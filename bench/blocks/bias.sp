@@ -59,15 +59,29 @@ tran 0.5n 30u 0 2n uic
 let ok = time[length(time) - 1] gt 29.9u
 set ok = "$&ok"
 
-* settling of each level to within 5 mV of its final value, from 90 % of the supply
-let index = vector(length(time))
-let np = length(time) - 1
+* settling of each level to within 5 mV of its final value, from 90 % of the
+* supply. The CMFB clocks kick vcn and vcp by up to about 12 mV at their edges,
+* so each level is read once a clock period, 60 ns after the k1 edge and clear
+* of every edge, and its final value is the last such reading.
+linearize v(vbl) v(vbn) v(vbp) v(vcn) v(vcp) v(vddb) i(vddb) i(vpix)
+let step = time[1] - time[0]
+let per = floor(250n / step + 0.5)
+let first_point = floor(62n / step + 0.5)
+let readings = floor((length(time) - 1 - first_point) / per)
+let last_point = first_point + (readings - 1) * per
 set bias_settle_us = 0
 foreach node vbl vbn vbp vcn vcp
-  let final = v($node)[np]
-  let outside = abs(v($node) - final) gt 5m
-  let last_out = vecmax(outside * index)
-  let settle = (time[last_out] - 4.5u) * 1e6
+  let final = v($node)[last_point]
+  let settle = 0
+  let k = 0
+  while k lt readings
+    let point = first_point + k * per
+    if abs(v($node)[point] - final) gt 5m
+      let settle = time[point] - 4.5u
+    end
+    let k = k + 1
+  end
+  let settle = settle * 1e6
   if settle lt 0
     let settle = 0
   end
@@ -81,7 +95,6 @@ if $ok = 0
 end
 
 * levels and currents over the last two clock cycles
-linearize v(vbl) v(vbn) v(vbp) v(vcn) v(vcp) v(vddb) i(vddb) i(vpix)
 let last = length(time) - 1
 let first = last - 1000
 let vbl_v = mean(v(vbl)[first,last])

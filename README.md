@@ -125,7 +125,9 @@ a time-out of 90 minutes, against 45 in the plan; that is on the pending list.
 ## Tools
 
 The project needs these tools on the machine: `signoff` (the sign-off command), xschem, ngspice with d_cosim,
-Icarus Verilog, Tcl 8.6 with tcltest, GNU make, and the SKY130 kit under `PDK_ROOT`. `signoff run` prints a
+Icarus Verilog, Magic (which paints the layout and which signoff uses to extract it), Netgen (for signoff's
+LVS), KLayout (for the layout plot alone, outside CI), Tcl 8.6 with tcltest, GNU make, and the SKY130 kit
+under `PDK_ROOT`. `signoff run` prints a
 verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -150,10 +152,12 @@ the target with a message before anything runs. The test command that `.ci/run` 
 | `design/xschem/` | one xschem schematic and symbol per cell |
 | `design/CELL.spice` | netlists generated from the schematics by `make netlists` |
 | `design/column.spice` | the column, written by hand, with the logic through d_cosim |
+| `layout/draw.tcl` | the Magic script that paints the OTA and the integrator around it (`make layout`) |
 | `rtl/` | the sequencer and counter in SystemVerilog, and its d_cosim wrapper |
 | `bench/` | ngspice benches of the rows, the pixel model and the shared bench circuits |
 | `bench/blocks/` | one bench per cell |
-| `scripts/` | Tcl measurements of the benches and the build helpers |
+| `scripts/` | Tcl measurements of the benches, the build helpers, the layout plot and the bench time table |
 | `tests/` | tcltest suites, the logic test, test inputs and planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and runs outside CI |
+| `signoff/` | the sign-off configurations (column, OTA and integrator), the locked limits and the pending list |
+| `review/` | the configuration of the crossings run outside CI (`make crossings`) |
+| `doc/` | design review, design failures, runs outside CI, the crossings' verdict and the layout plot |
