@@ -78,11 +78,12 @@ logic: $(RTL) tests/logic/sequence_tb.sv
 	vvp -n build/logic/sequence_tb.vvp | tee build/logic/sequence_tb.log
 	@grep -q '^SEQUENCE PASS' build/logic/sequence_tb.log
 
+# Every configuration runs, and the target fails if any of them failed.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items in signoff/pending:"

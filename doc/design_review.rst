@@ -30,6 +30,7 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        ``make review-r1`` reruns the offset bench with the comparator skewed by +10 and -10 mV.
        Signoff run of 2026-12-22: offset 1.58 mV sigma over 24 samples at tt, met; ``make logic`` prints
        SEQUENCE PASS.
+       CI run of 2026-12-23, 02:26 UTC: 1.29 mV sigma, met.
        ``make review-r1`` on 2026-12-22: with -10, 0 and +10 mV of skew the column offset of each of four
        samples stays within 13 uV (-3.69, -2.01, -0.70 and +0.71 mV), while the comparator threshold moves
        by the skew; at +10 mV one sample's threshold left the probe's +-16 mV ramp and gave no figure.
@@ -57,8 +58,9 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - Each Cf output plate goes to VCM during az, so Cf stores the OTA offset.
      - The offset bench prints the CDS output offset at the end of the hold (cds_offset_mv).
        Signoff run of 2026-12-22 at tt: -2.08 mV mean, 0.19 mV sigma over 24 samples. The sigma is small,
-       as the fix intends; the mean is a systematic offset whose cause is still open, and it keeps
-       conversion_full unmet (pending).
+       as the fix intends; the mean was the autozero still settling when az opened (S1). CI run of
+       2026-12-23, 02:26 UTC, with A = 10 and S = 22: -0.09 to +0.004 mV over the 24 samples, and
+       conversion_full met at -1.86 counts.
    * - R5
      - The input pair's matching constant was wrong: pfet_01v8_lvt at 40 um2 gives 2.44 mV for the pair alone.
      - blocking (offset)
@@ -88,7 +90,8 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - conv_full sets minutes = 45, every bench is budgeted per clock cycle, circuit faults go on short rows.
      - The README records each bench's time in the signoff run of 2026-12-22, the command that CI runs.
        conv_full took 83 minutes there, with eight runs sharing the cores, so its time-out is 90 minutes,
-       not the 45 of the fix; the missed budget is on the pending list.
+       not the 45 of the fix. In the CI run of 2026-12-23, 02:26 UTC, on the extracted cells, it took 69
+       minutes with up to sixteen runs sharing the cores (S4).
    * - R9
      - Model agreement is 32 times as sensitive as the model's parameters.
      - risk (model_agreement)
@@ -150,7 +153,7 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - Rows cds_settle and cds_settle_cm of the project's configuration, from the conv bench's residuals at
        both edges of each row. ``signoff sim`` of conv at the four corners, 2026-12-23: at most 39 uV
        (ss_hot, az edge of the first row) and 3.8 mV (ss_cold), met. The offset bench at tt with A = 9 and
-       S = 20: CDS offset -0.13 to -0.29 mV over 24 samples, within 0.5 mV. conversion_full: CI_CONV_FULL.
+       S = 20: CDS offset -0.13 to -0.29 mV over 24 samples, within 0.5 mV. conversion_full in the CI run of 2026-12-23, 02:26 UTC: -1.86 counts at tt against 2, met.
    * - S2
      - The OTA's noise factor was about 3, its output saw about 0.2 pF in autozero, and vbl carried the bias
        diode's noise to the column load (74 uV on the line).
@@ -162,7 +165,8 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
        116.2 uV at tt and 124.3 uV at ff_hot, all at 85 C, met; the input pair leads the autozero term and the
        pixel follower and column load the transfer term.
        With A = 10, S = 22 and the 6 uA column load of S1, ``signoff sim`` of noise at ff_hot on 2026-12-23
-       read 124.2 uV. CI_NOISE
+       read 124.2 uV. CI run of 2026-12-23, 02:26 UTC: 124.2 uV at ff_hot, 116.1 at tt, 107.5 at ss_cold and
+       ss_hot, met.
    * - S3
      - The estimate read the line at pix and added the switches' kT/C by hand.
      - risk (noise, both ways)
@@ -177,7 +181,10 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - A CI budget of 100 minutes, the column at about 2 s of CPU a clock cycle at tt with the extracted
        integrator, faults on rows whose bench takes at most two minutes of CPU.
      - Every bench prints ngspice's CPU time (rusage), and ``make bench-times`` tabulates CPU and elapsed
-       minutes per bench from a signoff run folder into the README. CI_TIMES
+       minutes per bench from a signoff run folder into the README. CI run of 2026-12-23, 02:26 UTC: 71 minutes
+       in all with review runs sharing the cores; conv_full 69 minutes of CPU, 3.8 s a clock cycle at tt,
+       against the plan's 2 s, not met and listed in signoff/pending (column_cpu) with the profile. The planted
+       circuit fault reruns ota_int, whose runs take 0.5 to 0.6 minutes of CPU.
    * - S5
      - The switched-capacitor CMFB corrected about a quarter of its error a cycle, so 83 mV of common mode
        took 10 cycles to reach 5 mV, which with the noise changes overran the 24-cycle overhead.
@@ -191,7 +198,7 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - risk (conversion_8mhz)
      - A ``slow_cds`` input holds each CDS cycle for two clocks, so only the conversion runs at 8 MHz.
      - conv_fast sets it; ``make logic`` checks both settings cycle by cycle and the edge times of the CDS
-       phases against the 4 MHz row (SEQUENCE PASS). conversion_8mhz stays a stretch row: CI_8MHZ.
+       phases against the 4 MHz row (SEQUENCE PASS). conversion_8mhz stays a stretch row; on the present design its runs have given no figure yet outside CI (listed in signoff/pending).
    * - S7
      - With only the integrator drawn, the CDS amplifier's OTA had no extracted view.
      - blocking (ota_gain_cds on extracted)
@@ -199,7 +206,10 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
        run on it, with a configuration of its own (signoff/ota.toml, ota_alone) and one for the integrator
        (signoff/integrator.toml, int_loop).
      - ota_cds and ota_int at the four corners on the extracted OTA and integrator, and the two configurations
-       with DRC, LVS and their rows. CI_LAYOUT
+       with DRC, LVS and their rows. CI run of 2026-12-23, 02:26 UTC: ota_gain_cds at least 68.31 dB and ota_gain_int at
+       least 73.03 dB (ss_hot), all four margins met. ``signoff run`` of signoff/ota.toml and
+       signoff/integrator.toml, 2026-12-23 03:39 UTC: SIGNOFF PASS for both (DRC, LVS, extraction, ota_alone
+       at least 68.16 dB, int_loop at least 73.51 dB).
    * - S8
      - A swapped pair of identical units is no layout fault: LVS merges parallel units, and a
        capacitance-only extraction of identical units moves no figure.
@@ -207,7 +217,8 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - The planted slip opens the connection of one side's summing bus, a change of connectivity on one
        side (tests/faults/open_sum_bus.patch on the layout script).
      - The fault's run in signoff/integrator.toml must turn lvs:integrator from passing to failing.
-       CI_FAULT
+       ``signoff run signoff/integrator.toml`` of 2026-12-23 03:39 UTC: the fault is caught (faults 1 of 1
+       passed).
    * - S9
      - PMOS sources at a third of the input's transconductance need about 0.7 V of overdrive, and the
        sampled noise under a load is F kT/C whatever the current.

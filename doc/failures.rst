@@ -302,9 +302,14 @@ Each failure met while the first cut was built is kept here with its cause and i
 
 4.26 Bias settling read on clock spikes
    At the three crossings tb_bias read 25.4 us of settling, the same at each, against 20. vcn was flat
-   within 2 uV from 5 us to the end, but the CMFB clocks kick it by up to 12 mV at their edges, and the
+   within 3 uV from 5 us to the end, but the CMFB clocks kick it by up to 12 mV at their edges, and the
    bench took the last time point, on an edge, as the final value and every spike as unsettled. Each level
    is now read once a clock period, 60 ns after the k1 edge, and the bench reads 1.8 us at ss_cold_low_rc.
+
+4.27 Cell configurations skipped after a failing column run
+   ``make signoff`` stopped at the first configuration that failed, so when the column's run failed, the
+   OTA's and the integrator's configurations never ran and their DRC, LVS and fault were not checked. Every
+   configuration now runs, and the target fails if any of them failed.
 
 5. Noise, settling and offset
 =============================

@@ -70,3 +70,27 @@ Run on 2026-12-22 at tt, on the schematic (``build/review/r7.txt``). All three f
 - ota_cds: the output common mode of state az_zero is -719.8 mV from VCM, beyond 20 mV, so its post fails.
 - noise: ngspice finds no operating point (transient op failed, time step too small), so the run gives no
   value.
+
+5. Crossings (plan, section 7)
+==============================
+
+``make crossings`` runs each block's bench (``review/crossings.toml``) at the three crossings of the supply and
+temperature ranges that the four sign-off corners leave out: ss at 1.62 V and -20 C with low R and C, ff at
+1.62 V and 85 C, and ff at 1.98 V and -20 C with high R and C. The OTA and the integrator run extracted, the
+other blocks on their schematics. Its verdict, failures included, is kept in ``doc/crossings.txt``, which the
+target writes.
+
+The first run, on 2026-12-23 from 02:26 UTC, missed two of its 16 rows:
+
+- bias_settle read 25.4 us at all three crossings, against 20. The bench took the last time point, on a clock
+  edge, as the final level and every clock spike on vcn as unsettled (design failures 4.26). The bench now
+  reads each level once a clock period clear of the edges.
+- cds_transfer read -2.20 mV at ff_hot_low_vdd, against -1.95 to 1.95 mV.
+
+The second run, at 02:41 UTC with the bias bench mended, meets 15 of the 16 rows: bias_settle reads 1.6 to
+2.1 us. cds_transfer still reads -2.20 mV at ff_hot_low_vdd (-1.01 mV at ss_cold_low_rc, -1.79 mV at
+ff_cold_high_rc); the error grows with the signal, -0.11, -2.20 and -4.31 mV at 5, 50 and 95 %, and is
+listed in ``signoff/pending`` (crossing_cds_transfer). Every other block does what the column needs of it:
+OTA gain at least 68.17 dB and margins at least 56.3 deg, integrator steps within 0.4 % of Cs/Cint, comparator
+decisions in at most 1.63 ns with no wrong one, at least 2.25 ns between the clock phases, and at least
+5.86 uA of column load.

@@ -5,10 +5,10 @@
 #   tclsh scripts/bench_times.tcl [build/signoff/akecds/spec]
 #
 # Each run folder of a bench holds the deck signoff wrote (run.sp), ngspice's
-# log (run.log) and the measurement's log (post.log). CPU is the last 'Total
-# analysis time' that ngspice prints in run.log; elapsed is from the deck's
-# time stamp to the measurement log's. A deck with no log, a log with no CPU
-# line or a run with no measurement log stops the script with its path.
+# log (run.log) and, for a bench with a post command, the measurement's log
+# (post.log). CPU is the last 'Total analysis time' that ngspice prints in
+# run.log; elapsed is from the deck's time stamp to the last log's. A deck with
+# no ngspice log or a log with no CPU line stops the script with its path.
 
 proc cpu_seconds {log} {
     set channel [open $log]
@@ -41,13 +41,16 @@ proc bench_times {spec} {
         set longest_run ""
         foreach deck $decks {
             set run [file dirname $deck]
-            foreach name {run.log post.log} {
-                if {![file exists [file join $run $name]]} {
-                    error "$run: no $name"
-                }
+            set log [file join $run run.log]
+            if {![file exists $log]} {
+                error "$run: no run.log"
             }
-            set cpu [expr {$cpu + [cpu_seconds [file join $run run.log]]}]
-            set seconds [expr {[file mtime [file join $run post.log]] - [file mtime $deck]}]
+            set cpu [expr {$cpu + [cpu_seconds $log]}]
+            set last $log
+            if {[file exists [file join $run post.log]]} {
+                set last [file join $run post.log]
+            }
+            set seconds [expr {[file mtime $last] - [file mtime $deck]}]
             set elapsed [expr {$elapsed + $seconds}]
             if {$seconds >= $longest} {
                 set longest $seconds

@@ -56,9 +56,10 @@ row after a full-scale row. The conv bench prints both figures at each edge of i
 the noise changes (Cin = Cf = 6 pF on the 2 pF line) the line slews at about 0.4 V/us on a 3 uA column
 load, and A = 9 and S = 20 left 276 uV at the `sin` edge of the 95 % row at ss_hot. With the 6 uA load of
 the plan's power budget, the same A and S left 61 uV at the `az` edge of the first row and 58 uV at the
-`sin` edge of the 95 % row; A = 11 and S = 22 left 30 and 58 uV. A = 10 and S = 22 read at most 39 uV
-and 3.8 mV at the four corners (`signoff sim signoff/akecds.toml conv` of 2026-12-23, before the decision
-register), with the row overhead at the limit of 24 cycles. The conv bench integrates with Gear, because
+`sin` edge of the 95 % row; A = 11 and S = 22 left 30 and 58 uV (`signoff sim signoff/akecds.toml conv
+--corner ss_hot` of 2026-12-23, 01:50 UTC, design failures 5.4 and 5.5). A = 10 and S = 22 read at most 39 uV
+and 3.8 mV at the four corners (run E of the results below), with the row overhead at the limit of 24
+cycles. The conv bench integrates with Gear, because
 trapezoidal integration rings by up to 20 uV from cycle to cycle at ff_hot.
 
 With `slow_cds` high when `start` is sampled, each of cycles 1 to S + 1 lasts two clocks. `az` and `sin` open
@@ -68,59 +69,100 @@ row lasts N + 2S + 3 = N + 47 clocks. The conv_fast bench sets it.
 
 ## Results
 
-All figures are from the schematic netlists in `design/` (no layout is extracted yet, and the model is not
-built). Run A is `signoff run signoff/akecds.toml` of 2026-12-22, started 14:01 UTC on this kind of machine;
-run B is `signoff sim signoff/akecds.toml ota_cds --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-22, 15:01 UTC,
-on the same tree with the droop read from one operating point (run A's ota_cds still read it from a second one,
-which gave a false figure at ss_cold, as the design failures tell under 'Hold leakage of 37 uA at ss_cold').
-Run C is `signoff sim signoff/akecds.toml BENCH --corner CORNER` of 2026-12-22, 22:30 to 23:40 UTC, one corner
-at a time, for noise, ota_cds, ota_int and startup at the four corners and power at tt, on the tree with the
-noise changes (vbl filter, OTA currents and sinks, CDS output load, Cin = Cf = 6 pF). Runs A and B are of the
-first cut. Of the conversion benches only conv at ss_hot ran again in run C, and it misses until the
-sequencer's A and S are set for the slower CDS settling (design failures, Open); the offset bench has not run
-again. Each figure is the worst over the corners that its
-row names (tt, ss_cold, ss_hot and ff_hot unless the row says otherwise).
+The column runs on the extracted OTA in both of its uses and on the extracted integrator (signoff extracts
+`build/layout/ota.gds` and `build/layout/integrator.gds`, capacitance only); the other cells are schematic
+netlists, and the model is not built yet. Run D is `bash .ci/run` on a clean clone of commit fca5fb8 of
+2026-12-23, started 02:26 UTC, which ran `signoff run signoff/akecds.toml` (the cell configurations did not
+run there, as told below). In run D the
+conv and conv_fast runs passed their 30-minute time-out, because review runs shared the cores with them for
+their first 25 minutes; they have 45 minutes now. Run E is `signoff sim signoff/akecds.toml conv --corner
+tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, 03:13 UTC, on commit 283dd22, which differs from fca5fb8 in the bias
+bench, the review script and the conv time-outs alone. Run F is the same command for conv at the four corners, noise at ff_hot and offset at tt, on the design of
+fca5fb8 without the decision register (2026-12-23, 02:06 to 02:24 UTC, eight runs on the eight cores).
+Each figure is the worst over the corners that its row names (tt, ss_cold, ss_hot and ff_hot unless the row
+says otherwise).
 
 | row | limit | figure | at | result | run |
 |---|---|---|---|---|---|
-| conversion | -1 to 1 count | -0.43 to +0.54 counts on the first cut; -3.01 and -1.23 counts at ss_hot on the present tree, A = 5 and S = 12 | ss_hot, 5 and 95 % | met on the first cut, missed now | A, C |
-| conversion_full (tt) | -2 to 2 counts | -4.53 counts (400 against 404.53) | tt | missed, pending | A |
-| conversion_8mhz (stretch) | -1 to 1 count | -4.75 counts | ss_hot | missed | A |
-| ota_gain_cds | at least 66 dB | 68.25 dB | ss_hot, transfer at full scale | met | C |
-| ota_gain_int | at least 66 dB | 72.98 dB | ss_hot | met | C |
-| pm_cds_dm | at least 55 deg | 83.4 deg | ss_cold, hold with Cs disconnected | met | C |
-| pm_cds_cm | at least 55 deg | 88.2 deg | ff_hot | met | C |
-| pm_int_dm | at least 55 deg | 65.0 deg | ff_hot | met | C |
-| pm_int_cm | at least 55 deg | 85.9 deg | ff_hot | met | C |
-| startup | at most 20 us | 18.4 us | tt and ss_hot | met | C |
-| offset (tt, 24 samples) | sigma at most 2 mV | 1.58 mV sigma (mean -1.84 mV) | tt | met | A |
-| noise (85 C) | at most 150 uV rms | 124.3 uV rms | ff at 85 C | met | C |
-| power (tt) | at most 120 uW | 73.8 uW | tt | met | C |
-| cds_droop (the project's own) | -0.25 to 0.25 mV | +0.123 mV | ff_hot, zero signal | met | C |
+| conversion | -1 to 1 count | -0.59 counts (12 values from -0.59 to +0.26) | ss_cold, 95 % | met | E |
+| conversion_full (tt) | -2 to 2 counts | -1.86 counts | tt, 40 % | met | D |
+| conversion_8mhz (stretch) | -1 to 1 count | not run on the present design outside CI (-4.75 counts on the first cut) | | printed by CI | |
+| ota_gain_cds | at least 66 dB | 68.31 dB | ss_hot | met | D |
+| ota_gain_int | at least 66 dB | 73.03 dB | ss_hot | met | D |
+| pm_cds_dm | at least 55 deg | 80.3 deg | ss_cold | met | D |
+| pm_cds_cm | at least 55 deg | 88.7 deg | ss_hot | met | D |
+| pm_int_dm | at least 55 deg | 62.9 deg | ff_hot | met | D |
+| pm_int_cm | at least 55 deg | 89.7 deg | ff_hot | met | D |
+| startup | at most 20 us | 5.1 us | ss_cold | met | D |
+| offset (tt, 24 samples) | sigma at most 2 mV | 1.29 mV sigma (mean +0.49 mV); CDS offset -0.09 to +0.004 mV | tt | met | D |
+| noise (85 C) | at most 150 uV rms | 124.2 uV rms (116.1 at tt, 107.5 at ss) | ff at 85 C | met | D |
+| power (tt) | at most 120 uW | 87.8 uW | tt | met | D |
+| cds_droop (the project's own) | -0.25 to 0.25 mV | -0.119 mV | ss_cold | met | D |
+| cds_settle (the project's own) | -50 to 50 uV | 39.2 uV | ss_hot, az edge of the first row | met | E |
+| cds_settle_cm (the project's own) | -5 to 5 mV | -3.84 mV | ss_cold | met | E |
 | model_agreement, inl, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | not built | | pending | |
 
+The OTA's gain alone (`signoff/ota.toml`, bench ota_alone) and the integrator's loop gain (`signoff/integrator.toml`,
+bench int_loop) on the extracted cells, from run G (`signoff run signoff/ota.toml` and `signoff run
+signoff/integrator.toml` of 2026-12-23, 03:39 UTC, on commit 283dd22: SIGNOFF PASS for both, with DRC, LVS,
+extraction, their rows and, for the integrator, the planted layout fault caught), beside the same benches on the schematic netlists
+(`signoff sim signoff/ota.toml ota_alone --corner tt,ss_cold,ss_hot,ff_hot --schematic` and the same for
+int_loop, 2026-12-23, 02:28 UTC), in dB:
+
+| corner | ota_alone extracted | ota_alone schematic | int_loop extracted | int_loop schematic |
+|---|---|---|---|---|
+| tt | 74.05 | 74.05 | 74.67 | 74.67 |
+| ss_cold | 71.72 | 71.71 | 73.51 | 73.52 |
+| ss_hot | 68.16 | 68.04 | 73.99 | 73.98 |
+| ff_hot | 74.66 | 74.65 | 75.05 | 75.04 |
+
 The unmet rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI
-prints. `doc/review_runs.rst` holds the design-review runs outside CI.
+prints. `doc/review_runs.rst` holds the design-review runs outside CI, and `doc/crossings.txt` the verdict
+of `make crossings`, each block's bench at the three crossings of the supply and temperature ranges.
 
-Time of each bench in run A, the command that CI runs. ngspice runs one thread a run, and signoff ran up to
-eight runs side by side with one or two other simulations on the eight cores, so these are elapsed minutes
-from each run's deck to its last output, an upper bound on its CPU time; ngspice's own CPU time is not
-printed by the benches.
+Time of each bench in run D, from `make bench-times`: CPU is ngspice's analysis time as its rusage prints it,
+elapsed is from the deck to the measurement's log. signoff ran up to eight runs side by side, and review runs
+shared the cores during the first 25 minutes, so the elapsed times of the first runs are long.
 
-| bench | runs | minutes, all runs | longest run |
-|---|---|---|---|
-| conv | 4 corners | 87.6 | 23.9 (ss_cold) |
-| conv_fast | 4 corners | 89.3 | 24.3 (ss_cold) |
-| conv_full | tt | 83.3 | 83.3 |
-| ota_cds | 4 corners | 32.6 | 8.5 (ff_hot) |
-| ota_int | 4 corners | 8.2 | 2.2 (ss_cold) |
-| startup | at most 20 us | 18.4 us | tt and ss_hot | met | C |
-| offset | 24 samples at tt | 116.0 | 6.4 |
-| noise | 4 corners at 85 C | 4.9 | 1.3 |
-| power | tt | 4.8 | 4.8 |
+| bench | runs | CPU minutes, all runs | elapsed minutes, all runs | longest run, elapsed minutes |
+|---|---|---|---|---|
+| conv_full | 1 | 69.2 | 69.4 | 69.4 (tt) |
+| noise | 4 | 14.0 | 14.8 | 4.3 (tt_temp_85) |
+| offset | 24 | 129.5 | 130.6 | 11.2 (tt_sample_23) |
+| ota_cds | 4 | 6.2 | 18.1 | 4.8 (ff_hot) |
+| ota_int | 4 | 2.2 | 4.5 | 1.2 (tt) |
+| power | 1 | 4.8 | 4.8 | 4.8 (tt) |
+| startup | 4 | 13.1 | 13.2 | 3.4 (ss_cold) |
 
-The whole spec check took 83 minutes and the planted fault 1.7 minutes. conv_full is the long pole and has
-a time-out of 90 minutes, against 45 in the plan; that is on the pending list.
+conv and conv_fast are not in the table: in run D their runs were stopped at the time-out and ngspice printed
+no CPU time. In run E, with four more runs and four review runs sharing the cores, each conv run took 1289 to
+1316 s of CPU (21.5 to 21.9 minutes); in run F, eight runs on the eight cores, they took 786 to 924 s. Run D as a whole took 71 minutes (293 minutes of user CPU), with the two cell configurations not run
+because the Makefile then stopped at the first failing configuration; in run G they took about 0.6 and 1.3
+minutes from the first file each wrote to its report.
+
+The column simulates at about 3.8 s of CPU a clock cycle at tt in conv_full of run D (4151 s for 1080
+cycles, on crowded cores), and at 2.7 s in conv of run F (795 s for 297 cycles, with Gear integration): above
+the plan's 2 s, which stays in `signoff/pending` as column_cpu. In conv_full, 339730 time points were
+accepted and 131649 rejected, ngspice took 1.94 million iterations, and device load took 65 % of the time.
+The extraction gives each finger a device of its own, 123 in the OTA (26 of them shorted dummies) and 191 in
+the integrator, against 36 and 84 on the schematic.
+
+## Drawn layout
+
+`layout/draw.tcl` paints the OTA and the integrator around it in Magic, with no router or generator library:
+`make layout` writes `build/layout/ota.gds` and `build/layout/integrator.gds` (not committed), and
+`make layout-plot` draws `doc/integrator_layout.png` from them with KLayout (`scripts/plot_layout.py`). The OTA
+is a subcell of its own, with its input pair in common centroid, a dummy at each end of every row, and its
+mirrored sources interdigitated; the integrator's Cs and Cint are 0.25 pF MIM units in one common-centroid
+array inside a ring of dummy units, with the switches beside their plates. Both sides of each differential
+net are routed alike (`make layout` prints the wire length of each pair: sum 281.1 um, out 205.2 um, in
+90.8 um on each side). signoff extracts capacitance only. In run G both cells pass DRC and LVS, and the
+planted layout fault (`tests/faults/open_sum_bus.patch`, one side's summing bus left open) fails LVS of the
+integrator, as it must. The extracted outputs carry 127 and 123 fF and the summing nodes 156 and 154 fF,
+and the integrator's loops cross unity at 17.8 and 8.5 MHz at tt against 28.9 and 11.3 MHz on the
+schematic (design failures 6.8).
+
+![integrator layout](doc/integrator_layout.png)
 
 ## Tools
 
