@@ -41,7 +41,10 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - Preset to (Cs/Cint)(x - VFS/2) with one Cs unit at each feedback level, so the count rounds N x/VFS.
      - Conversion row. ``make review-r2`` steps the input across one code at 5, 50 and 95 % at each corner.
        Signoff run of 2026-12-22: conversion errors -0.43 to +0.54 counts at the four corners, met.
-       ``make review-r2`` has not been run yet, and is on the pending list.
+       ``make review-r2`` of 2026-12-23: at tt, ss_hot and ff_hot every count steps by one code within its sweep
+       and stays within 0.58 count of 64 x/VFS; at ss_cold the run passed its time-out and gave no figure,
+       which stays on the pending list. The CI run of 2026-12-23, 02:26 UTC, timed out in conv; ``signoff
+       sim`` of conv at the four corners the same day: -0.59 to +0.26 counts, met.
    * - R3
      - rowrst and rowtx ended on the edges that opened az and sin, so reset feedthrough and the pixel's kT/C
        landed after the sample, and the same edges reconnected Cs to the CDS output.
@@ -52,6 +55,8 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        edge. The pixel model carries reset feedthrough. ``make review-r3`` runs conv at ff_hot and ss_cold.
        Run on 2026-12-22: 375 ns from each pixel edge and 130 to 135 ns from p1 to each sampling edge at
        every corner; errors +0.04 to +0.54 counts at ff_hot and +0.16 to +0.24 at ss_cold, met.
+       With A = 10 and S = 22, ``signoff sim`` of conv at the four corners on 2026-12-23: 1625 ns from each
+       pixel edge and 129.6 to 135.5 ns from p1 to each sampling edge.
    * - R4
      - With Cf shorted in autozero the held output is Vos + (Vrst - Vsig), 1.3 mV more sigma.
      - risk (offset)

@@ -35,10 +35,24 @@ probed decision was 0 and its post stopped with that message; that run gave no f
 of a code at a time across one code at 5, 50 and 95 % of full scale. Each count must stay within one count of
 64 x/VFS.
 
-Not run yet. The sweep takes about an hour on four cores, and on 2026-12-22 the cores went to the sign-off run
-after the integrator's switches were changed. An earlier start on the same day was stopped before it gave
-any figure, as it shared the cores with three other runs. Until it runs, one-code steps are not checked at any
-corner; the conversion row checks three levels at each corner.
+Run on 2026-12-23 from 02:27 UTC on the tree of commit fca5fb8 (A = 10, S = 22, the 6 uA column load, the
+extracted OTA and integrator), while a CI run and other simulations shared the eight cores
+(``build/review/r2.txt`` and the post log of each corner). Three corners gave figures, and at each the count
+steps by one code within each sweep and stays within 0.58 count of 64 x/VFS:
+
+=======  ===============================================  ======================
+corner   counts at 5, 50 and 95 %, four rows each         error, counts
+=======  ===============================================  ======================
+tt       3 3 4 4, 32 32 32 33, 60 60 61 61                -0.58 to +0.16
+ss_hot   3 3 4 4, 31 32 32 32, 59 60 60 60                -0.51 to +0.20
+ff_hot   3 4 4 4, 32 32 33 33, 61 61 61 62                -0.41 to +0.45
+=======  ===============================================  ======================
+
+At ss_cold the run passed its time-out of 90 minutes and gave no figure; each of the other three took 82 to
+86 minutes of CPU on the shared cores. ss_cold stays on the pending list (review_r2).
+
+The first try, on 2026-12-22, was stopped before it gave any figure, as it shared the cores with three other
+runs, and a second try on 2026-12-23 stopped at once, because the copied tree had no layout.
 
 3. Sample timing at the extreme corners (R3)
 ============================================

@@ -77,7 +77,7 @@ run there, as told below). In run D the
 conv and conv_fast runs passed their 30-minute time-out, because review runs shared the cores with them for
 their first 25 minutes; they have 45 minutes now. Run E is `signoff sim signoff/akecds.toml conv --corner
 tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, 03:13 UTC, on commit 283dd22, which differs from fca5fb8 in the bias
-bench, the review script and the conv time-outs alone. Run F is the same command for conv at the four corners, noise at ff_hot and offset at tt, on the design of
+bench, the review script and the conv time-outs alone. Run H is the same command for conv_fast, 2026-12-23, 03:44 UTC, on commit da00f4d. Run F is the same command for conv at the four corners, noise at ff_hot and offset at tt, on the design of
 fca5fb8 without the decision register (2026-12-23, 02:06 to 02:24 UTC, eight runs on the eight cores).
 Each figure is the worst over the corners that its row names (tt, ss_cold, ss_hot and ff_hot unless the row
 says otherwise).
@@ -86,7 +86,7 @@ says otherwise).
 |---|---|---|---|---|---|
 | conversion | -1 to 1 count | -0.59 counts (12 values from -0.59 to +0.26) | ss_cold, 95 % | met | E |
 | conversion_full (tt) | -2 to 2 counts | -1.86 counts | tt, 40 % | met | D |
-| conversion_8mhz (stretch) | -1 to 1 count | not run on the present design outside CI (-4.75 counts on the first cut) | | printed by CI | |
+| conversion_8mhz (stretch) | -1 to 1 count | -1.55 counts (-4.75 on the first cut) | ss_cold | missed, stretch | H |
 | ota_gain_cds | at least 66 dB | 68.31 dB | ss_hot | met | D |
 | ota_gain_int | at least 66 dB | 73.03 dB | ss_hot | met | D |
 | pm_cds_dm | at least 55 deg | 80.3 deg | ss_cold | met | D |
