@@ -30,7 +30,7 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        ``make review-r1`` reruns the offset bench with the comparator skewed by +10 and -10 mV.
        Signoff run of 2026-12-22: offset 1.58 mV sigma over 24 samples at tt, met; ``make logic`` prints
        SEQUENCE PASS.
-       CI run of 2026-12-23, 02:26 UTC: 1.29 mV sigma, met.
+       CI runs of 2026-12-23, 02:26 and 04:08 UTC: 1.29 mV sigma, met.
        ``make review-r1`` on 2026-12-22: with -10, 0 and +10 mV of skew the column offset of each of four
        samples stays within 13 uV (-3.69, -2.01, -0.70 and +0.71 mV), while the comparator threshold moves
        by the skew; at +10 mV one sample's threshold left the probe's +-16 mV ramp and gave no figure.
@@ -43,8 +43,8 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
        Signoff run of 2026-12-22: conversion errors -0.43 to +0.54 counts at the four corners, met.
        ``make review-r2`` of 2026-12-23: at tt, ss_hot and ff_hot every count steps by one code within its sweep
        and stays within 0.58 count of 64 x/VFS; at ss_cold the run passed its time-out and gave no figure,
-       which stays on the pending list. The CI run of 2026-12-23, 02:26 UTC, timed out in conv; ``signoff
-       sim`` of conv at the four corners the same day: -0.59 to +0.26 counts, met.
+       which stays on the pending list. CI run of 2026-12-23, 04:08 UTC: conversion errors -0.59 to +0.26
+       counts at the four corners, met.
    * - R3
      - rowrst and rowtx ended on the edges that opened az and sin, so reset feedthrough and the pixel's kT/C
        landed after the sample, and the same edges reconnected Cs to the CDS output.
@@ -96,7 +96,7 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - The README records each bench's time in the signoff run of 2026-12-22, the command that CI runs.
        conv_full took 83 minutes there, with eight runs sharing the cores, so its time-out is 90 minutes,
        not the 45 of the fix. In the CI run of 2026-12-23, 02:26 UTC, on the extracted cells, it took 69
-       minutes with up to sixteen runs sharing the cores (S4).
+       minutes with up to sixteen runs sharing the cores, and 52.8 minutes in the CI run of 04:08 UTC (S4).
    * - R9
      - Model agreement is 32 times as sensitive as the model's parameters.
      - risk (model_agreement)
@@ -158,7 +158,9 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - Rows cds_settle and cds_settle_cm of the project's configuration, from the conv bench's residuals at
        both edges of each row. ``signoff sim`` of conv at the four corners, 2026-12-23: at most 39 uV
        (ss_hot, az edge of the first row) and 3.8 mV (ss_cold), met. The offset bench at tt with A = 9 and
-       S = 20: CDS offset -0.13 to -0.29 mV over 24 samples, within 0.5 mV. conversion_full in the CI run of 2026-12-23, 02:26 UTC: -1.86 counts at tt against 2, met.
+       S = 20: CDS offset -0.13 to -0.29 mV over 24 samples, within 0.5 mV; with A = 10 and S = 22, in the
+       CI runs of 2026-12-23, 02:26 and 04:08 UTC, -0.09 to +0.004 mV, and conversion_full -1.86 counts at
+       tt against 2, met.
    * - S2
      - The OTA's noise factor was about 3, its output saw about 0.2 pF in autozero, and vbl carried the bias
        diode's noise to the column load (74 uV on the line).
@@ -170,7 +172,7 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
        116.2 uV at tt and 124.3 uV at ff_hot, all at 85 C, met; the input pair leads the autozero term and the
        pixel follower and column load the transfer term.
        With A = 10, S = 22 and the 6 uA column load of S1, ``signoff sim`` of noise at ff_hot on 2026-12-23
-       read 124.2 uV. CI run of 2026-12-23, 02:26 UTC: 124.2 uV at ff_hot, 116.1 at tt, 107.5 at ss_cold and
+       read 124.2 uV. CI runs of 2026-12-23, 02:26 and 04:08 UTC: 124.2 uV at ff_hot, 116.1 at tt, 107.5 at ss_cold and
        ss_hot, met.
    * - S3
      - The estimate read the line at pix and added the switches' kT/C by hand.
@@ -186,9 +188,9 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - A CI budget of 100 minutes, the column at about 2 s of CPU a clock cycle at tt with the extracted
        integrator, faults on rows whose bench takes at most two minutes of CPU.
      - Every bench prints ngspice's CPU time (rusage), and ``make bench-times`` tabulates CPU and elapsed
-       minutes per bench from a signoff run folder into the README. CI run of 2026-12-23, 02:26 UTC: 71 minutes
-       in all with review runs sharing the cores; conv_full 69 minutes of CPU, 3.8 s a clock cycle at tt,
-       against the plan's 2 s, not met and listed in signoff/pending (column_cpu) with the profile. The planted
+       minutes per bench from a signoff run folder into the README. CI run of 2026-12-23, 04:08 UTC: 55 minutes
+       in all, within the budget of 100; conv_full 52.5 minutes of CPU, 2.9 s a clock cycle at tt, against the
+       plan's 2 s, not met and listed in signoff/pending (column_cpu) with the profile. The planted
        circuit fault reruns ota_int, whose runs take 0.5 to 0.6 minutes of CPU.
    * - S5
      - The switched-capacitor CMFB corrected about a quarter of its error a cycle, so 83 mV of common mode
@@ -211,7 +213,7 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
        run on it, with a configuration of its own (signoff/ota.toml, ota_alone) and one for the integrator
        (signoff/integrator.toml, int_loop).
      - ota_cds and ota_int at the four corners on the extracted OTA and integrator, and the two configurations
-       with DRC, LVS and their rows. CI run of 2026-12-23, 02:26 UTC: ota_gain_cds at least 68.31 dB and ota_gain_int at
+       with DRC, LVS and their rows. CI runs of 2026-12-23, 02:26 and 04:08 UTC: ota_gain_cds at least 68.31 dB and ota_gain_int at
        least 73.03 dB (ss_hot), all four margins met. ``signoff run`` of signoff/ota.toml and
        signoff/integrator.toml, 2026-12-23 03:39 UTC: SIGNOFF PASS for both (DRC, LVS, extraction, ota_alone
        at least 68.16 dB, int_loop at least 73.51 dB).

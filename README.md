@@ -71,41 +71,42 @@ row lasts N + 2S + 3 = N + 47 clocks. The conv_fast bench sets it.
 
 The column runs on the extracted OTA in both of its uses and on the extracted integrator (signoff extracts
 `build/layout/ota.gds` and `build/layout/integrator.gds`, capacitance only); the other cells are schematic
-netlists, and the model is not built yet. Run D is `bash .ci/run` on a clean clone of commit fca5fb8 of
-2026-12-23, started 02:26 UTC, which ran `signoff run signoff/akecds.toml` (the cell configurations did not
-run there, as told below). In run D the
-conv and conv_fast runs passed their 30-minute time-out, because review runs shared the cores with them for
-their first 25 minutes; they have 45 minutes now. Run E is `signoff sim signoff/akecds.toml conv --corner
-tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, 03:13 UTC, on commit 283dd22, which differs from fca5fb8 in the bias
-bench, the review script and the conv time-outs alone. Run H is the same command for conv_fast, 2026-12-23, 03:44 UTC, on commit da00f4d. Run F is the same command for conv at the four corners, noise at ff_hot and offset at tt, on the design of
-fca5fb8 without the decision register (2026-12-23, 02:06 to 02:24 UTC, eight runs on the eight cores).
-Each figure is the worst over the corners that its row names (tt, ss_cold, ss_hot and ff_hot unless the row
-says otherwise).
+netlists, and the model is not built yet. Run I is `bash .ci/run` on a clean clone of commit 1493b07 of
+2026-12-23, started 04:08 UTC on this kind of machine with nothing else running: `signoff run` of
+`signoff/akecds.toml` (SIGNOFF OPEN, every failing row on the pending list), `signoff/integrator.toml` and
+`signoff/ota.toml` (SIGNOFF PASS for both), in 55 minutes. Runs E (`signoff sim signoff/akecds.toml conv
+--corner tt,ss_cold,ss_hot,ff_hot`, 03:13 UTC) and H (the same for conv_fast, 03:44 UTC) gave the same conv and
+conv_fast figures as run I on the same design. Run F is the same command for conv at the four corners, noise at
+ff_hot and offset at tt, on the design of fca5fb8 without the decision register (2026-12-23, 02:06 to 02:24
+UTC, eight runs on the eight cores). Run D, `bash .ci/run` on fca5fb8 from 02:26 UTC, gave the same figures as
+run I for every row but conv and conv_fast, whose runs passed their 30-minute time-out there because review
+runs shared the cores; they have 45 minutes now. Each figure is the worst over the corners that its row names
+(tt, ss_cold, ss_hot and ff_hot unless the row says otherwise).
 
 | row | limit | figure | at | result | run |
 |---|---|---|---|---|---|
-| conversion | -1 to 1 count | -0.59 counts (12 values from -0.59 to +0.26) | ss_cold, 95 % | met | E |
-| conversion_full (tt) | -2 to 2 counts | -1.86 counts | tt, 40 % | met | D |
-| conversion_8mhz (stretch) | -1 to 1 count | -1.55 counts (-4.75 on the first cut) | ss_cold | missed, stretch | H |
-| ota_gain_cds | at least 66 dB | 68.31 dB | ss_hot | met | D |
-| ota_gain_int | at least 66 dB | 73.03 dB | ss_hot | met | D |
-| pm_cds_dm | at least 55 deg | 80.3 deg | ss_cold | met | D |
-| pm_cds_cm | at least 55 deg | 88.7 deg | ss_hot | met | D |
-| pm_int_dm | at least 55 deg | 62.9 deg | ff_hot | met | D |
-| pm_int_cm | at least 55 deg | 89.7 deg | ff_hot | met | D |
-| startup | at most 20 us | 5.1 us | ss_cold | met | D |
-| offset (tt, 24 samples) | sigma at most 2 mV | 1.29 mV sigma (mean +0.49 mV); CDS offset -0.09 to +0.004 mV | tt | met | D |
-| noise (85 C) | at most 150 uV rms | 124.2 uV rms (116.1 at tt, 107.5 at ss) | ff at 85 C | met | D |
-| power (tt) | at most 120 uW | 87.8 uW | tt | met | D |
-| cds_droop (the project's own) | -0.25 to 0.25 mV | -0.119 mV | ss_cold | met | D |
-| cds_settle (the project's own) | -50 to 50 uV | 39.2 uV | ss_hot, az edge of the first row | met | E |
-| cds_settle_cm (the project's own) | -5 to 5 mV | -3.84 mV | ss_cold | met | E |
+| conversion | -1 to 1 count | -0.59 counts (12 values from -0.59 to +0.26) | ss_cold, 95 % | met | I |
+| conversion_full (tt) | -2 to 2 counts | -1.86 counts | tt, 40 % | met | I |
+| conversion_8mhz (stretch) | -1 to 1 count | -1.55 counts (-4.75 on the first cut) | ss_cold | missed, stretch | I |
+| ota_gain_cds | at least 66 dB | 68.31 dB | ss_hot | met | I |
+| ota_gain_int | at least 66 dB | 73.03 dB | ss_hot | met | I |
+| pm_cds_dm | at least 55 deg | 80.3 deg | ss_cold | met | I |
+| pm_cds_cm | at least 55 deg | 88.7 deg | ss_hot | met | I |
+| pm_int_dm | at least 55 deg | 62.9 deg | ff_hot | met | I |
+| pm_int_cm | at least 55 deg | 89.7 deg | ff_hot | met | I |
+| startup | at most 20 us | 5.1 us | ss_cold | met | I |
+| offset (tt, 24 samples) | sigma at most 2 mV | 1.29 mV sigma (mean +0.49 mV); CDS offset -0.09 to +0.004 mV | tt | met | I |
+| noise (85 C) | at most 150 uV rms | 124.2 uV rms (116.1 at tt, 107.5 at ss) | ff at 85 C | met | I |
+| power (tt) | at most 120 uW | 87.8 uW | tt | met | I |
+| cds_droop (the project's own) | -0.25 to 0.25 mV | -0.119 mV | ss_cold | met | I |
+| cds_settle (the project's own) | -50 to 50 uV | 39.2 uV | ss_hot, az edge of the first row | met | I |
+| cds_settle_cm (the project's own) | -5 to 5 mV | -3.84 mV | ss_cold | met | I |
 | model_agreement, inl, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | not built | | pending | |
 
 The OTA's gain alone (`signoff/ota.toml`, bench ota_alone) and the integrator's loop gain (`signoff/integrator.toml`,
-bench int_loop) on the extracted cells, from run G (`signoff run signoff/ota.toml` and `signoff run
-signoff/integrator.toml` of 2026-12-23, 03:39 UTC, on commit 283dd22: SIGNOFF PASS for both, with DRC, LVS,
-extraction, their rows and, for the integrator, the planted layout fault caught), beside the same benches on the schematic netlists
+bench int_loop) on the extracted cells, from run I (SIGNOFF PASS for both, with DRC, LVS, extraction, their
+rows and, for the integrator, the planted layout fault caught; run G, `signoff run` of both on commit 283dd22
+at 03:39 UTC, gave the same figures), beside the same benches on the schematic netlists
 (`signoff sim signoff/ota.toml ota_alone --corner tt,ss_cold,ss_hot,ff_hot --schematic` and the same for
 int_loop, 2026-12-23, 02:28 UTC), in dB:
 
@@ -120,32 +121,32 @@ The unmet rows and the parts not built yet are listed with their reasons in `sig
 prints. `doc/review_runs.rst` holds the design-review runs outside CI, and `doc/crossings.txt` the verdict
 of `make crossings`, each block's bench at the three crossings of the supply and temperature ranges.
 
-Time of each bench in run D, from `make bench-times`: CPU is ngspice's analysis time as its rusage prints it,
-elapsed is from the deck to the measurement's log. signoff ran up to eight runs side by side, and review runs
-shared the cores during the first 25 minutes, so the elapsed times of the first runs are long.
+Time of each bench in run I, from `make bench-times`: CPU is ngspice's analysis time as its rusage prints it,
+elapsed is from the deck to the last log of the run. signoff ran up to eight runs side by side on the eight
+cores.
 
 | bench | runs | CPU minutes, all runs | elapsed minutes, all runs | longest run, elapsed minutes |
 |---|---|---|---|---|
-| conv_full | 1 | 69.2 | 69.4 | 69.4 (tt) |
-| noise | 4 | 14.0 | 14.8 | 4.3 (tt_temp_85) |
-| offset | 24 | 129.5 | 130.6 | 11.2 (tt_sample_23) |
-| ota_cds | 4 | 6.2 | 18.1 | 4.8 (ff_hot) |
-| ota_int | 4 | 2.2 | 4.5 | 1.2 (tt) |
-| power | 1 | 4.8 | 4.8 | 4.8 (tt) |
-| startup | 4 | 13.1 | 13.2 | 3.4 (ss_cold) |
+| conv | 4 | 86.2 | 86.7 | 23.4 (ss_cold) |
+| conv_fast | 4 | 75.8 | 76.3 | 22.9 (ss_cold) |
+| conv_full | 1 | 52.5 | 52.8 | 52.8 (tt) |
+| noise | 4 | 4.5 | 4.8 | 1.6 (tt_temp_85) |
+| offset | 24 | 107.3 | 108.3 | 5.2 (tt_sample_21) |
+| ota_cds | 4 | 7.3 | 23.5 | 6.7 (tt) |
+| ota_int | 4 | 2.6 | 5.3 | 1.5 (tt) |
+| power | 1 | 4.3 | 4.3 | 4.3 (tt) |
+| startup | 4 | 18.2 | 18.3 | 5.1 (ss_cold) |
 
-conv and conv_fast are not in the table: in run D their runs were stopped at the time-out and ngspice printed
-no CPU time. In run E, with four more runs and four review runs sharing the cores, each conv run took 1289 to
-1316 s of CPU (21.5 to 21.9 minutes); in run F, eight runs on the eight cores, they took 786 to 924 s. Run D as a whole took 71 minutes (293 minutes of user CPU), with the two cell configurations not run
-because the Makefile then stopped at the first failing configuration; in run G they took about 0.6 and 1.3
-minutes from the first file each wrote to its report.
+Run I as a whole took 55 minutes (386 minutes of user CPU); the column's configuration took about 54 minutes of it,
+the long pole being conv_full, and the two cell configurations about 0.7 and 0.2 minutes from the first file
+each wrote to its report.
 
-The column simulates at about 3.8 s of CPU a clock cycle at tt in conv_full of run D (4151 s for 1080
-cycles, on crowded cores), and at 2.7 s in conv of run F (795 s for 297 cycles, with Gear integration): above
-the plan's 2 s, which stays in `signoff/pending` as column_cpu. In conv_full, 339730 time points were
-accepted and 131649 rejected, ngspice took 1.94 million iterations, and device load took 65 % of the time.
-The extraction gives each finger a device of its own, 123 in the OTA (26 of them shorted dummies) and 191 in
-the integrator, against 36 and 84 on the schematic.
+The column simulates at about 2.9 s of CPU a clock cycle at tt in conv_full of run I (3152 s for 1080
+cycles, with seven other runs on the cores for most of it), and at 4.0 s in conv (1181 s for 297 cycles, with
+Gear integration): above the plan's 2 s, which stays in `signoff/pending` as column_cpu. In conv_full, 339730
+time points were accepted and 131649 rejected, ngspice took 1.94 million iterations, and device load took
+72 % of the time. The extraction gives each finger a device of its own, 123 in the OTA (26 of them shorted
+dummies) and 191 in the integrator, against 36 and 84 on the schematic.
 
 ## Drawn layout
 
@@ -156,7 +157,7 @@ is a subcell of its own, with its input pair in common centroid, a dummy at each
 mirrored sources interdigitated; the integrator's Cs and Cint are 0.25 pF MIM units in one common-centroid
 array inside a ring of dummy units, with the switches beside their plates. Both sides of each differential
 net are routed alike (`make layout` prints the wire length of each pair: sum 281.1 um, out 205.2 um, in
-90.8 um on each side). signoff extracts capacitance only. In run G both cells pass DRC and LVS, and the
+90.8 um on each side). signoff extracts capacitance only. In run I both cells pass DRC and LVS, and the
 planted layout fault (`tests/faults/open_sum_bus.patch`, one side's summing bus left open) fails LVS of the
 integrator, as it must. The extracted outputs carry 127 and 123 fF and the summing nodes 156 and 154 fF,
 and the integrator's loops cross unity at 17.8 and 8.5 MHz at tt against 28.9 and 11.3 MHz on the
