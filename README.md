@@ -71,7 +71,9 @@ row lasts N + 2S + 3 = N + 47 clocks. The conv_fast bench sets it.
 
 The column runs on the extracted OTA in both of its uses and on the extracted integrator (signoff extracts
 `build/layout/ota.gds` and `build/layout/integrator.gds`, capacitance only); the other cells are schematic
-netlists, and the model is not built yet. Run I is `bash .ci/run` on a clean clone of commit 1493b07 of
+netlists, and the model is not built yet. Each run's `cells.spice` names the OTA and the integrator as
+"extracted by Magic" in every column bench; signoff's `values.csv` still labels these rows `schematic`,
+because the rest of the column has no layout. Run I is `bash .ci/run` on a clean clone of commit 1493b07 of
 2026-12-23, started 04:08 UTC on this kind of machine with nothing else running: `signoff run` of
 `signoff/akecds.toml` (SIGNOFF OPEN, every failing row on the pending list), `signoff/integrator.toml` and
 `signoff/ota.toml` (SIGNOFF PASS for both), in 55 minutes. Runs E (`signoff sim signoff/akecds.toml conv
