@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl layout layout-plot test unit logic signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times clean
+.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times clean
 
 all: netlists rtl layout
 
@@ -72,11 +72,17 @@ test: all unit logic
 unit:
 	tclsh tests/all.tcl
 
-logic: $(RTL) tests/logic/sequence_tb.sv
+# The logic bench around the model and the reset test, which the logic
+# bench of the sign-off runs too. Any failed check or unknown output fails.
+logic: $(RTL) model/column_model.sv $(wildcard tests/logic/*.sv) scripts/logic_bench.tcl
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/sequence_tb.vvp tests/logic/sequence_tb.sv $(RTL)
-	vvp -n build/logic/sequence_tb.vvp | tee build/logic/sequence_tb.log
-	@grep -q '^SEQUENCE PASS' build/logic/sequence_tb.log
+	@set -o pipefail; tclsh scripts/logic_bench.tcl build/logic | tee build/logic/figures.txt
+	@grep -qx 'failures = 0' build/logic/figures.txt && grep -qx 'unknown_outputs = 0' build/logic/figures.txt || \
+	  { echo "logic: checks failed, see build/logic/logic_tb.log and build/logic/reset_tb.log" >&2; exit 1; }
+
+# The stock OpenROAD flow on the logic, in build/flow, as the flow bench runs it.
+flow: rtl/column_logic.sv flow/config.mk flow/column_logic.sdc flow/corners.tcl
+	tclsh scripts/flow.tcl build/flow
 
 # Every configuration runs, and the target fails if any of them failed.
 signoff: all

@@ -480,3 +480,29 @@ Each failure met while the first cut was built is kept here with its cause and i
    In the first drawing foldp carried 116 fF and foldn 89 fF, 47 and 25 fF of it to vdd, because every
    foldp track lay next to the m2 line of an n tap. The fold nets now trade track places from row to row,
    and the present OTA gives 72 and 63 fF, 22 and 21 fF of it to vdd.
+
+
+7. Logic and flow
+=================
+
+7.1 Stock flow slow on shared cores
+   OpenROAD takes every core by default. With the other benches running, global placement of the logic
+   took 106 s of wall time and 631 s of CPU on eight threads, against 2 s on an idle machine, because its
+   threads spin while they wait for each other. The flow now runs on one thread (NUM_CORES = 1), and the
+   whole flow takes about 2.5 minutes.
+
+7.2 No slack for one corner in the final report
+   The stock final report gives the worst path over the slow and fast corners together, and
+   ``report_worst_slack`` of this OpenROAD has no ``-corner`` option. A hook of the final report step writes
+   ``report_checks -scenes CORNER -format slack_only`` for each corner, setup and hold, from the same
+   parasitics, and the flow bench reads that report.
+
+7.3 Routing violations left with a passing flow
+   With detailed routing stopped after its first iteration, the flow ended with exit status 0 and 109
+   violations in its DRC report. The flow bench therefore counts the entries of the report, which must
+   equal the router's own count in its metrics, since an empty report means a clean route.
+
+7.4 Row levels shifted in the logic bench
+   Two processes of the bench woke on the same rising edge of rowrst, one taking the next signal level
+   from the queue and one recording it for the result check, and the second ran first. Every row was then
+   checked against the level of the row before. One process now does both.
