@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times clean
+.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times plots clean
 
 all: netlists rtl layout
 
@@ -120,6 +120,16 @@ crossings: all
 # CPU and elapsed minutes per bench of the last signoff run, for the README.
 bench-times:
 	tclsh scripts/bench_times.tcl build/signoff/akecds/spec
+
+# The datasheet's curves from the run folders of one signoff run of the column,
+# named in the plots: make plots RUN="the run's name" [SPEC=folder].
+SPEC ?= build/signoff/akecds/spec
+RUN  ?=
+
+plots:
+	@[ -n "$(RUN)" ] || { echo "plots: give RUN, the name of the signoff run that the plots come from" >&2; exit 2; }
+	@[ -d "$(SPEC)" ] || { echo "plots: no run folder $(SPEC)" >&2; exit 2; }
+	tclsh scripts/plots.tcl $(SPEC) "$(RUN)"
 
 clean:
 	rm -rf build

@@ -4,11 +4,16 @@
 #
 #   tclsh scripts/bench_times.tcl [build/signoff/akecds/spec]
 #
-# Each run folder of a bench holds the deck signoff wrote (run.sp), ngspice's
-# log (run.log) and, for a bench with a post command, the measurement's log
-# (post.log). CPU is the last 'Total analysis time' that ngspice prints in
-# run.log; elapsed is from the deck's time stamp to the last log's. A deck with
-# no ngspice log or a log with no CPU line stops the script with its path.
+# Each run folder of a deck bench holds the deck signoff wrote (run.sp),
+# ngspice's log (run.log) and, for a bench with a post command, the
+# measurement's log (post.log). CPU is the last 'Total analysis time' that
+# ngspice prints in run.log; elapsed is from the deck's time stamp to the last
+# log's. A deck with no ngspice log or a log with no CPU line stops the script
+# with its path. A command bench's run folder holds its command line
+# (command.log.cmd) and output (command.log). Its CPU is the sum of the
+# NAME_cpu_s figures that spice_run prints for its ngspice runs, zero for a
+# command that runs no ngspice, and its elapsed time runs from the command line
+# to the output's last write.
 
 proc cpu_seconds {log} {
     set channel [open $log]
@@ -25,13 +30,30 @@ proc cpu_seconds {log} {
     return $seconds
 }
 
+proc command_cpu_seconds {log} {
+    set channel [open $log]
+    set seconds 0.0
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^\S+_cpu_s = (\S+)$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "$log: '$line' is not a CPU time"
+            }
+            set seconds [expr {$seconds + $value}]
+        }
+    }
+    close $channel
+    return $seconds
+}
+
 proc bench_times {spec} {
     if {![file isdirectory $spec]} {
         error "$spec: no such run folder"
     }
     set rows {}
     foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
-        set decks [lsort [glob -nocomplain -directory $bench */run.sp]]
+        set decks [lsort [concat [glob -nocomplain -directory $bench */run.sp] \
+                                 [glob -nocomplain -directory $bench */command.log.cmd]]]
         if {![llength $decks]} {
             continue
         }
@@ -41,11 +63,19 @@ proc bench_times {spec} {
         set longest_run ""
         foreach deck $decks {
             set run [file dirname $deck]
-            set log [file join $run run.log]
-            if {![file exists $log]} {
-                error "$run: no run.log"
+            if {[file tail $deck] eq "command.log.cmd"} {
+                set log [file join $run command.log]
+                if {![file exists $log]} {
+                    error "$run: no command.log"
+                }
+                set cpu [expr {$cpu + [command_cpu_seconds $log]}]
+            } else {
+                set log [file join $run run.log]
+                if {![file exists $log]} {
+                    error "$run: no run.log"
+                }
+                set cpu [expr {$cpu + [cpu_seconds $log]}]
             }
-            set cpu [expr {$cpu + [cpu_seconds $log]}]
             set last $log
             if {[file exists [file join $run post.log]]} {
                 set last [file join $run post.log]

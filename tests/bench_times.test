@@ -79,5 +79,43 @@ test bench_times-2.4 {a missing folder is an error} -body {
     bench_times [file join [temporaryDirectory] no_such_folder]
 } -returnCodes error -match glob -result {*no such run folder}
 
+# A command bench's run: its command line stamped at 1000 s and its output,
+# whose lines are given, stamped at 1000 s plus run_seconds.
+proc make_command_run {spec bench run lines run_seconds} {
+    set folder [file join $spec $bench $run]
+    file mkdir $folder
+    close [open [file join $folder command.log.cmd] w]
+    file mtime [file join $folder command.log.cmd] 1000
+    set channel [open [file join $folder command.log] w]
+    puts $channel [join $lines \n]
+    close $channel
+    file mtime [file join $folder command.log] [expr {1000 + $run_seconds}]
+}
+
+test bench_times-1.4 {a command bench's CPU is the sum of its ngspice runs} -body {
+    set spec [fresh]
+    make_command_run $spec model_agree tt {{cds_cpu_s = 40} {inl_lsb = 0.3} {conv_cpu_s = 900.5}} 1000
+    lindex [bench_times $spec] 0
+} -result {model_agree 1 940.5 1000.0 1000 tt}
+
+test bench_times-1.5 {a command that runs no ngspice has no CPU, only its elapsed time} -body {
+    set spec [fresh]
+    make_command_run $spec logic tt {{failures = 0}} 2
+    lindex [bench_times $spec] 0
+} -result {logic 1 0.0 2.0 2 tt}
+
+test bench_times-2.5 {a command bench with no output is an error} -body {
+    set spec [fresh]
+    make_command_run $spec flow tt {{route_violations = 0}} 100
+    file delete [file join $spec flow tt command.log]
+    bench_times $spec
+} -returnCodes error -match glob -result {*no command.log}
+
+test bench_times-2.6 {a garbled CPU figure is an error} -body {
+    set spec [fresh]
+    make_command_run $spec model_inl tt {{cds_cpu_s = 4x0}} 10
+    bench_times $spec
+} -returnCodes error -match glob -result {*is not a CPU time}
+
 file delete -force [file join [temporaryDirectory] bench_times_case]
 cleanupTests
