@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times plots clean
+.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times plots datasheet-table clean
 
 all: netlists rtl layout
 
@@ -130,6 +130,12 @@ plots:
 	@[ -n "$(RUN)" ] || { echo "plots: give RUN, the name of the signoff run that the plots come from" >&2; exit 2; }
 	@[ -d "$(SPEC)" ] || { echo "plots: no run folder $(SPEC)" >&2; exit 2; }
 	tclsh scripts/plots.tcl $(SPEC) "$(RUN)"
+
+# The electrical characteristics table of the datasheet from the same run.
+datasheet-table:
+	@[ -n "$(RUN)" ] || { echo "datasheet-table: give RUN, the name of the signoff run that the figures come from" >&2; exit 2; }
+	@[ -f "$(SPEC)/values.csv" ] || { echo "datasheet-table: no $(SPEC)/values.csv" >&2; exit 2; }
+	tclsh scripts/datasheet_table.tcl $(SPEC)/values.csv "$(RUN)" doc/characteristics.rst
 
 clean:
 	rm -rf build
