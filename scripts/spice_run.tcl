@@ -175,12 +175,15 @@ proc spice::run {deck folder name} {
 proc spice::check_log {log} {
     set text [read_file $log]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {simulation\(s\) aborted|Timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {simulation\(s\) aborted|Timestep too small} $line]} {
             error "$log: $line"
         }
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
         error "$log ends before its CPU time, so the run did not finish"
+    }
+    if {![string is double -strict $seconds] || [string match -nocase *n* $seconds]} {
+        error "$log: the CPU time '$seconds' is not a number"
     }
     puts "[file rootname [file tail $log]]_cpu_s = $seconds"
     return $seconds
