@@ -480,3 +480,44 @@ Each failure met while the first cut was built is kept here with its cause and i
    In the first drawing foldp carried 116 fF and foldn 89 fF, 47 and 25 fF of it to vdd, because every
    foldp track lay next to the m2 line of an n tap. The fold nets now trade track places from row to row,
    and the present OTA gives 72 and 63 fF, 22 and 21 fF of it to vdd.
+
+7. Model and its block runs
+===========================
+
+7.1 ngspice errors passed the run check
+   spice_run looked for error lines with ``^\s*(error|fatal)\b``, but in a Tcl regular expression ``\b``
+   is a backspace, so no line ever matched and a log with an error line passed once rusage had printed.
+   The check now ends the word with ``\y``, and tests/spice_run.test feeds it an error line.
+
+7.2 Block runs on the whole column too slow
+   Three 16-cycle rows of the column deck took 400 s of CPU at tt, with about 1330 time points a
+   microsecond against 570 on the CDS rig with the same blocks and the clock generator. The rows now run on
+   the rig, whose controls are sources with the logic's timing, in 174 s at the default tolerances.
+
+7.3 The logic's own decisions never reach a full-scale level
+   From the preset, a 16-cycle row at 5 % gives sixteen decisions of 0 and one at 95 % sixteen of 1, so no
+   step at a full-scale level is taken and the settling cannot be fitted. The rig sets each row's
+   decisions, with one step at a full-scale level at 5 % and one at 95 %.
+
+7.4 Held output kicked by the previous decision
+   The level that p2 leaves on Cs kicks the CDS output at the next p1, and at tt the sample after a 1
+   was 1.9 mV above the sample after a 0 at the end of p1. The CDS transfer is fitted as y0 + k d_prev per
+   row, and the model's static transfer takes y0 plus k times the decision density.
+
+7.5 State of the done cycle off by 0.45 mV
+   In the done cycle there is no p1, so the comparator does not strobe, and the integrator state read there
+   at 95 % was 0.45 mV below the state after the same step read at the end of a p1. The fit uses the
+   conversion steps from p1 to p1 and leaves out the done cycle, and also the preset, whose two units the
+   model settles each at its own level while the OTA slews on their sum.
+
+7.6 Settling excess a quarter high at the default tolerance
+   With trtol at its default of 7, the integrator's steps at a full-scale level came out 1.16 % larger
+   than the small-signal gain gives, and 0.91 % with trtol = 1 or reltol = 1e-4; the model INL at tt moved
+   from 1.10 to 0.91 LSB. The rig now runs with trtol = 1, at 2.2 times the CPU.
+
+7.7 Settling excess does not grow as the level squared
+   The extracted integrator is still coming back from its slewing overshoot when p2 opens. At tt its
+   excess is about 2.1 mV on a step at a full-scale level but 0.12 mV on one at half scale, a twentieth,
+   where the model's term, which grows as the level squared, gives a quarter. int_settle is taken at a
+   full-scale level, as the model defines it, so by a hand estimate the model overstates the bow by about
+   half. This stays open with the inl row.

@@ -238,6 +238,8 @@ proc extract::steps {rows} {
     return $steps
 }
 
+# The pole and its standard error, from the slope of each group's steps
+# against their starting states.
 proc extract::leak {steps} {
     set groups [dict create]
     foreach step $steps {
@@ -246,6 +248,7 @@ proc extract::leak {steps} {
     }
     set covariance 0.0
     set variance 0.0
+    set centred {}
     dict for {key members} $groups {
         if {[llength $members] < 2} {
             continue
@@ -254,6 +257,7 @@ proc extract::leak {steps} {
         set mean_step [expr {[tcl::mathop::+ {*}[lmap member $members {lindex $member 1}]] / double([llength $members])}]
         foreach member $members {
             lassign $member before change
+            lappend centred [list [expr {$before - $mean_u}] [expr {$change - $mean_step}]]
             set covariance [expr {$covariance + ($before - $mean_u) * ($change - $mean_step)}]
             set variance [expr {$variance + ($before - $mean_u) ** 2}]
         }
@@ -261,7 +265,14 @@ proc extract::leak {steps} {
     if {$variance < 1e-4} {
         error "the steps at equal levels start from states too close together to give the leak"
     }
-    return [expr {1.0 + $covariance / $variance}]
+    set slope [expr {$covariance / $variance}]
+    set squares 0.0
+    foreach pair $centred {
+        lassign $pair state change
+        set squares [expr {$squares + ($change - $slope * $state) ** 2}]
+    }
+    set freedom [expr {max([llength $centred] - [dict size $groups] - 1, 1)}]
+    return [list [expr {1.0 + $slope}] [expr {sqrt($squares / $freedom / $variance)}]]
 }
 
 proc extract::square_term {level vfs} {
@@ -273,7 +284,13 @@ proc extract::fit_integrator {rows full_scale} {
     if {[llength $steps] < 10} {
         error "[llength $steps] integrator steps are too few to fit the integrator"
     }
-    set leak [leak $steps]
+    # A pole above 1 within three standard errors is a lossless integrator
+    # that the runs cannot tell from a slightly leaky one.
+    lassign [leak $steps] leak leak_error
+    if {$leak > 1.0 + 3.0 * $leak_error} {
+        error "the integrator's pole fits as $leak, above 1 by more than three times its error of $leak_error"
+    }
+    set leak [expr {min($leak, 1.0)}]
 
     set offset 0.0
     set vfs $full_scale
@@ -327,7 +344,7 @@ proc extract::fit_integrator {rows full_scale} {
         set worst [expr {max($worst, abs($after - $fitted))}]
     }
     set resets [lmap row $rows {lindex [dict get $row u] 0}]
-    return [dict create leak $leak gain $gain offset $offset vfs $vfs settle $settle \
+    return [dict create leak $leak leak_error $leak_error gain $gain offset $offset vfs $vfs settle $settle \
         reset [expr {[tcl::mathop::+ {*}$resets] / double([llength $resets])}] \
         residual_rms [expr {sqrt($squares / [llength $steps])}] residual_worst $worst steps [llength $steps]]
 }
@@ -473,6 +490,7 @@ proc extract::main {folder} {
         {bench/model/rows.sp bench/blocks/comparator.sp bench/ota_cds.sp} $parameters
     print_params $parameters
     measure::figure fit_steps [dict get $fit steps] %d
+    measure::figure fit_leak_error [dict get $fit leak_error]
     measure::figure fit_residual_rms_uv [expr {1e6 * [dict get $fit residual_rms]}]
     measure::figure fit_residual_worst_uv [expr {1e6 * [dict get $fit residual_worst]}]
     return [file join $folder model.params]

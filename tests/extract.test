@@ -138,6 +138,15 @@ test fit-settle-sign {a step that overshoots at full scale gives a negative sett
     set truth $saved
 } -result 1
 
+test fit-leak-above {a pole above 1 beyond its error fails} -setup {
+    set saved $truth
+    dict set truth leak 1.001
+} -body {
+    extract::fit_integrator [extract::rows [rig_table] 16 0.9] 0.5
+} -cleanup {
+    set truth $saved
+} -returnCodes error -match glob -result {the integrator's pole fits as 1.001*, above 1 by more than three times its error*}
+
 test fit-steps {the fit uses the 15 conversion steps of each row} -body {
     dict get [extract::fit_integrator [extract::rows $table 16 0.9] 0.5] steps
 } -result 45

@@ -15,12 +15,13 @@
 * The sequence of the logic, row after row with start held high. cycle_a and
 * cycle_s must equal AZ_OPEN and SIN_OPEN in rtl/column_logic.sv. Row r starts
 * with the rising clock edge at row_r, and cycle c of a row is the clock
-* period that begins c - 1 periods later. The first row finds the column idle,
-* as in the conversion benches.
+* period that begins c - 1 periods later. The first row starts 4 us into the
+* run, after the pixel reset, and its held output agrees within 5 uV with one
+* that starts at 8 us, as the conversion benches do.
 .param cycle_a=10 cycle_s=22 cycles=16
 .param period={clock_period}
 .param row={(cycles + cycle_s + 2) * period}
-.param row_0={8u + period / 2}
+.param row_0={4u + period / 2}
 .param row_1={row_0 + row}
 .param row_2={row_1 + row}
 .param run_end={row_2 + row + 1.5 * period}
@@ -121,7 +122,10 @@ cw_q     cq    0  10f
 * ---------------------------------------------------------------- simulator
 * As in the conversion benches: gmin of 0.01 pS, so that the line does not
 * ramp on it, and Gear integration, which does not ring from cycle to cycle.
-.option gmin=1e-14
+* The truncation tolerance is 1 rather than 7: at 7 the integrator's steps at
+* a full-scale level came out 0.25 % larger, a quarter of their settling
+* excess, for 2.2 times the CPU at 1.
+.option gmin=1e-14 trtol=1
 .option klu
 .option method=gear
 .tran 10n {run_end}
