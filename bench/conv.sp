@@ -14,7 +14,7 @@ vlevel   level  0  pwl(0 0.50 {first_edge+row+50n} 0.50 {first_edge+row+150n} 0.
 +                      {first_edge+2*row+50n} 0.95 {first_edge+2*row+150n} 0.05)
 
 .save v(pix) v(clock_source) v(vcm) v(xcol.az) v(xcol.sin) v(rowrst) v(rowtx) v(xcol.p1) v(done)
-+ v(xcol.cdsp) v(xcol.cdsn)
++ v(xcol.cdsp) v(xcol.cdsn) v(xcol.intp) v(xcol.intn) v(xcol.qr)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 
 .tran 10n {first_edge + 3 * row + 100n}
@@ -36,7 +36,10 @@ let p1 = v(xcol.p1)
 let clock = v(clock_source)
 let cdsp = v(xcol.cdsp)
 let cdsn = v(xcol.cdsn)
-wrdata conv.txt pix clock vcm az sin rowrst rowtx p1 done cdsp cdsn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+let intp = v(xcol.intp)
+let intn = v(xcol.intn)
+let qr = v(xcol.qr)
+wrdata conv.txt pix clock vcm az sin rowrst rowtx p1 done cdsp cdsn intp intn qr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 rusage all
 .endc
 .end
