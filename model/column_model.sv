@@ -39,8 +39,9 @@ module column_model (
     int  droop_points = 0;
     real int_gain;
     real int_leak;
+    real settle_level[POINTS], settle_shortfall[POINTS];
+    int  settle_points = 0;
     real int_offset;
-    real int_settle;
     real int_reset;
     real comp_offset;
 
@@ -91,14 +92,15 @@ module column_model (
 
     // ---------------------------------------------------------------- integrator
     // p2 follows the falling edge that registers the decision. Each Cs unit
-    // moves g/2 of its level into Cint, short by int_settle of the step at a
-    // full-scale level, and the OTA's finite gain leaks int_leak per cycle:
+    // moves g/2 of its level into Cint, short by the fraction that the settling
+    // table gives at that level, and the OTA's finite gain leaks int_leak per
+    // cycle:
     //   u[k] = p u[k-1] + g (x - d[k] VFS)
     // In the preset cycle one unit takes the levels of a 1 and the other those
     // of a 0, so u[0] = g (x - VFS/2).
 
     function automatic real unit_step(input real level);
-        return 0.5 * int_gain * level * (1.0 - int_settle * (level < 0.0 ? -level : level) / vfs);
+        return 0.5 * int_gain * level * (1.0 - shortfall(level < 0.0 ? -level : level));
     endfunction
 
     real x_sampled;
@@ -127,6 +129,14 @@ module column_model (
                                 / (cds_x[segment + 1] - cds_x[segment]);
     endfunction
 
+    function automatic real shortfall(input real at);
+        int segment = 0;
+        while (segment < settle_points - 2 && at > settle_level[segment + 1])
+            segment++;
+        return settle_shortfall[segment] + (settle_shortfall[segment + 1] - settle_shortfall[segment])
+                                           * (at - settle_level[segment]) / (settle_level[segment + 1] - settle_level[segment]);
+    endfunction
+
     function automatic real droop(input real at);
         int segment = 0;
         while (segment < droop_points - 2 && at > droop_x[segment + 1])
@@ -139,7 +149,7 @@ module column_model (
 
     localparam int PARAMETERS = 9;
     string required[PARAMETERS] = '{"vfs", "cds_points", "droop_points", "int_gain", "int_leak",
-                                    "int_offset", "int_settle", "int_reset", "comp_offset"};
+                                    "int_offset", "settle_points", "int_reset", "comp_offset"};
 
     function automatic bit is_number(input string token);
         bit digit = 0;
@@ -210,7 +220,7 @@ module column_model (
                 $fatal(1, "column_model: %s line %0d: %s is given twice", path, line_number, name);
             seen[index] = 1;
 
-            if (index == 1 || index == 2) begin
+            if (index == 1 || index == 2 || index == 6) begin
                 if (count < 4 || count % 2 != 0)
                     $fatal(1, "column_model: %s line %0d: %s needs 2 to %0d x y pairs", path, line_number, name, POINTS);
                 for (int i = 0; i < count; i += 2) begin
@@ -220,6 +230,10 @@ module column_model (
                         cds_x[cds_points] = values[i];
                         cds_y[cds_points] = values[i + 1];
                         cds_points++;
+                    end else if (index == 6) begin
+                        settle_level[settle_points] = values[i];
+                        settle_shortfall[settle_points] = values[i + 1];
+                        settle_points++;
                     end else begin
                         droop_x[droop_points] = values[i];
                         droop_rate[droop_points] = values[i + 1];
@@ -234,7 +248,6 @@ module column_model (
                     3:       int_gain = values[0];
                     4:       int_leak = values[0];
                     5:       int_offset = values[0];
-                    6:       int_settle = values[0];
                     7:       int_reset = values[0];
                     default: comp_offset = values[0];
                 endcase

@@ -149,7 +149,7 @@ proc extract::cds_points {rows offset vfs} {
 
 # ---------------------------------------------------------------- integrator fit
 # The model's integrator, with v = y + int_offset and levels L = v - d vfs:
-#   u[i+1] = p u[i] + g L - (g s / vfs) L |L|
+#   u[i+1] = p u[i] + g L (1 - s(|L|))
 # The conversion steps are fitted, read from p1 to p1. The preset is left
 # out, because the model takes its two units each at its own level while the
 # OTA slews on their sum, and so is the state read in the done cycle, which
@@ -158,10 +158,11 @@ proc extract::cds_points {rows offset vfs} {
 # The leak comes first, from steps that share a row, a decision and a
 # previous decision, and so a level, but start from different states. The
 # level steps u[i+1] - p u[i] below a full-scale level (|L| under 0.75 vfs)
-# then give the small-signal g, g int_offset and g vfs by least squares, and s
-# is the shortfall of the steps at a full-scale level beyond g L, as the model
-# defines it. The integrator's excess does not grow as L |L|: at half scale it
-# is far below the quarter of its full-scale value that the model gives it.
+# then give the small-signal g, g int_offset and g vfs by least squares, and
+# the settling table s(|L|) is the shortfall of the steps beyond g L at each
+# level that the rows reach. The integrator's excess does not grow as L |L|:
+# at half scale it is about a twentieth of its full-scale value, so it is
+# taken by level rather than as one coefficient.
 
 proc extract::solve {matrix vector} {
     set size [llength $vector]
@@ -275,8 +276,16 @@ proc extract::leak {steps} {
     return [list [expr {1.0 + $slope}] [expr {sqrt($squares / $freedom / $variance)}]]
 }
 
-proc extract::square_term {level vfs} {
-    return [expr {$level * abs($level) / $vfs}]
+# Piecewise linear through x y pairs, along the end segments beyond them, as
+# the model reads its tables.
+proc extract::table_value {points at} {
+    set last [expr {[llength $points] / 2 - 1}]
+    set segment 0
+    while {$segment < $last - 1 && $at > [lindex $points [expr {2 * $segment + 2}]]} {
+        incr segment
+    }
+    lassign [lrange $points [expr {2 * $segment}] [expr {2 * $segment + 3}]] x0 y0 x1 y1
+    return [expr {$y0 + ($y1 - $y0) * ($at - $x0) / ($x1 - $x0)}]
 }
 
 proc extract::fit_integrator {rows full_scale} {
@@ -318,33 +327,54 @@ proc extract::fit_integrator {rows full_scale} {
         }
     }
 
-    set shortfall 0.0
-    set weight 0.0
+    # Shortfall of each level beyond g L, from the steps at or above a fifth of
+    # full scale, averaged over the steps that share a row and a decision and
+    # so a level. Levels within 10 mV of each other make one point.
+    set groups [dict create]
     foreach step $steps {
-        lassign $step y d previous before after
+        lassign $step y d previous before after index
         set level [expr {$y + $offset - $d * $vfs}]
-        if {abs($level) >= 0.75 * $vfs} {
-            set square [square_term $level $vfs]
-            set shortfall [expr {$shortfall + $square * ($gain * $level - ($after - $leak * $before))}]
-            set weight [expr {$weight + $gain * $square * $square}]
+        if {abs($level) >= 0.2 * $vfs} {
+            set shortfall [expr {($gain * $level - ($after - $leak * $before)) / ($gain * $level)}]
+            dict lappend groups "$index $d" [list [expr {abs($level)}] $shortfall]
         }
     }
-    if {$weight == 0} {
-        error "no step of the runs is at a full-scale level, so the settling is not known"
+    set points {}
+    dict for {key members} $groups {
+        set size [llength $members]
+        lappend points [list [expr {[tcl::mathop::+ {*}[lmap member $members {lindex $member 0}]] / $size}] \
+                             [expr {[tcl::mathop::+ {*}[lmap member $members {lindex $member 1}]] / $size}]]
     }
-    set settle [expr {$shortfall / $weight}]
+    set points [lsort -real -index 0 $points]
+    set merged {}
+    foreach point $points {
+        if {[llength $merged] && [lindex $point 0] - [lindex $merged end 0] < 0.01} {
+            lassign [lindex $merged end] level shortfall weight
+            lset merged end [list [expr {($level * $weight + [lindex $point 0]) / ($weight + 1)}] \
+                                  [expr {($shortfall * $weight + [lindex $point 1]) / ($weight + 1)}] [expr {$weight + 1}]]
+        } else {
+            lappend merged [list {*}$point 1]
+        }
+    }
+    if {[llength $merged] < 2 || [lindex $merged end 0] < 0.75 * $vfs} {
+        error "the runs give no steps at a full-scale level, so the settling is not known"
+    }
+    set settle_points {0.0 0.0}
+    foreach point $merged {
+        lappend settle_points [lindex $point 0] [lindex $point 1]
+    }
 
     set squares 0.0
     set worst 0.0
     foreach step $steps {
         lassign $step y d previous before after
         set level [expr {$y + $offset - $d * $vfs}]
-        set fitted [expr {$leak * $before + $gain * $level * (1.0 - $settle * abs($level) / $vfs)}]
+        set fitted [expr {$leak * $before + $gain * $level * (1.0 - [table_value $settle_points [expr {abs($level)}]])}]
         set squares [expr {$squares + ($after - $fitted) ** 2}]
         set worst [expr {max($worst, abs($after - $fitted))}]
     }
     set resets [lmap row $rows {lindex [dict get $row u] 0}]
-    return [dict create leak $leak leak_error $leak_error gain $gain offset $offset vfs $vfs settle $settle \
+    return [dict create leak $leak leak_error $leak_error gain $gain offset $offset vfs $vfs settle_points $settle_points \
         reset [expr {[tcl::mathop::+ {*}$resets] / double([llength $resets])}] \
         residual_rms [expr {sqrt($squares / [llength $steps])}] residual_worst $worst steps [llength $steps]]
 }
@@ -390,7 +420,7 @@ proc extract::write_params {path corner runs parameters} {
     set channel [open $path w]
     puts $channel "# Column model parameters at corner $corner, written by scripts/extract.tcl"
     puts $channel "# from the block runs [join $runs {, }]."
-    foreach name {vfs cds_points droop_points int_gain int_leak int_offset int_settle int_reset comp_offset} {
+    foreach name {vfs cds_points droop_points int_gain int_leak int_offset settle_points int_reset comp_offset} {
         if {![dict exists $parameters $name]} {
             close $channel
             error "no value for $name"
@@ -401,10 +431,10 @@ proc extract::write_params {path corner runs parameters} {
 }
 
 proc extract::print_params {parameters} {
-    foreach name {vfs int_gain int_leak int_offset int_settle int_reset comp_offset} {
+    foreach name {vfs int_gain int_leak int_offset int_reset comp_offset} {
         measure::figure param_$name [dict get $parameters $name] %.9g
     }
-    foreach {name first second} {cds_points x y droop_points x rate} {
+    foreach {name first second} {cds_points x y droop_points x rate settle_points level shortfall} {
         set index 0
         foreach {a b} [dict get $parameters $name] {
             measure::figure param_[lindex [split $name _] 0]_${first}_$index $a %.9g
@@ -483,7 +513,7 @@ proc extract::main {folder} {
         int_gain     [dict get $fit gain] \
         int_leak     [dict get $fit leak] \
         int_offset   [dict get $fit offset] \
-        int_settle   [dict get $fit settle] \
+        settle_points [dict get $fit settle_points] \
         int_reset    [dict get $fit reset] \
         comp_offset  $comp_offset]
     write_params [file join $folder model.params] $env(SIGNOFF_CORNER) \

@@ -121,22 +121,41 @@ test rows-garbled {a garbled rig table fails} -body {
 
 # ---------------------------------------------------------------- integrator
 
+# The rig's full-scale levels are about 0.47 V, where the truth's shortfall is
+# settle * 0.47 / vfs, and its half-scale levels take none.
+proc settle_at {points level} {
+    foreach {at value} $points {
+        if {abs($at - $level) < 0.02} {
+            return $value
+        }
+    }
+    return none
+}
+
 test fit-known {the fit returns the integrator that made the steps} -body {
     set fit [extract::fit_integrator [extract::rows $table 16 0.9] 0.5]
+    set points [dict get $fit settle_points]
     list [near [dict get $fit leak] 0.9996 1e-6] [near [dict get $fit gain] 0.497 1e-6] \
         [near [dict get $fit offset] 1.2e-3 1e-6] [near [dict get $fit vfs] 0.498 1e-6] \
-        [near [dict get $fit settle] 0.004 1e-5] [near [dict get $fit reset] 2e-4 1e-9]
-} -result {1 1 1 1 1 1}
+        [near [settle_at $points 0.47] [expr {0.004 * 0.47 / 0.498}] 1e-4] \
+        [near [settle_at $points 0.25] 0.0 1e-5] [lrange $points 0 1] [near [dict get $fit reset] 2e-4 1e-9]
+} -result {1 1 1 1 1 1 {0.0 0.0} 1}
 
-test fit-settle-sign {a step that overshoots at full scale gives a negative settle} -setup {
+test fit-settle-sign {a step that overshoots at full scale gives a negative shortfall} -setup {
     set saved $truth
     dict set truth settle -0.006
 } -body {
     set fit [extract::fit_integrator [extract::rows [rig_table] 16 0.9] 0.5]
-    near [dict get $fit settle] -0.006 1e-5
+    near [settle_at [dict get $fit settle_points] 0.47] [expr {-0.006 * 0.47 / 0.498}] 1e-4
 } -cleanup {
     set truth $saved
 } -result 1
+
+test table-value {the settling table is read as the model reads it, beyond its ends too} -body {
+    set points {0.0 0.0 0.25 -0.001 0.47 -0.017}
+    list [format %.5f [extract::table_value $points 0.125]] [format %.5f [extract::table_value $points 0.36]] \
+         [format %.5f [extract::table_value $points 0.5]]
+} -result {-0.00050 -0.00900 -0.01918}
 
 test fit-leak-above {a pole above 1 beyond its error fails} -setup {
     set saved $truth
@@ -175,7 +194,7 @@ test fit-no-full-scale {runs without a full-scale step do not give the settling}
     extract::fit_integrator [extract::rows [rig_table] 16 0.9] 0.5
 } -cleanup {
     set patterns $saved
-} -returnCodes error -result {no step of the runs is at a full-scale level, so the settling is not known}
+} -returnCodes error -result {the runs give no steps at a full-scale level, so the settling is not known}
 
 # ---------------------------------------------------------------- CDS transfer
 
@@ -229,7 +248,7 @@ test params-model {the written file is one that the model reads} -setup {
 } -body {
     set path [file join $folder model.params]
     extract::write_params $path tt {rows.sp} [dict create vfs 0.5 cds_points {0.0 0.0 0.5 0.5} \
-        droop_points {0.0 0.0 0.5 0.0} int_gain 0.5 int_leak 1.0 int_offset 0.0 int_settle 0.0 \
+        droop_points {0.0 0.0 0.5 0.0} int_gain 0.5 int_leak 1.0 int_offset 0.0 settle_points {0.0 0.0 0.5 0.0} \
         int_reset 0.0 comp_offset 0.0]
     source [file join $root scripts inl.tcl]
     set vvp [inl::compile $folder]
