@@ -57,7 +57,7 @@ proc plots::noise_devices {path term} {
     return $devices
 }
 
-# The per-code table of model_inl: code, transition level in LSB, INL in LSB.
+# The per-code table of model_inl: code, transition level in V, INL in LSB.
 proc plots::inl_table {path} {
     set rows {}
     foreach line [read_lines $path] {
@@ -112,9 +112,9 @@ proc plots::header {png title run} {
 
 proc plots::transfer {spec work png run} {
     variable corners
-    set curve [inl_table [file join $spec model_inl tt inl.txt]]
+    set curve [inl_table [file join $spec model_inl tt inl_codes.txt]]
     set data [file join $work transfer_model.dat]
-    write_data $data [lmap row $curve {list [expr {500.0 * [lindex $row 1] / 1024}] [lindex $row 0]}]
+    write_data $data [lmap row $curve {list [expr {1e3 * [lindex $row 1]}] [lindex $row 0]}]
 
     set points {}
     foreach corner $corners {
@@ -138,7 +138,7 @@ proc plots::inl {spec work png run} {
     set lines {}
     foreach corner $corners {
         set data [file join $work inl_$corner.dat]
-        write_data $data [lmap row [inl_table [file join $spec model_inl $corner inl.txt]] {list [lindex $row 0] [lindex $row 2]}]
+        write_data $data [lmap row [inl_table [file join $spec model_inl $corner inl_codes.txt]] {list [lindex $row 0] [lindex $row 2]}]
         lappend lines "'$data' using 1:2 with lines title '$corner'"
     }
     gnuplot [join [list [header $png "INL of the model, 1024 cycles" $run] \
