@@ -217,3 +217,63 @@ begins the next row in the done cycle. With slow_cds high each of cycles 1 to 23
 The integrator follows u[k] = p u[k-1] + g (x - d[k] VFS), with g = Cs/Cint = 0.5 and d[k] = 1 when
 u[k-1] > 0. From the preset, (N + 1) x = VFS (count + 1/2) + u[N]/g, so the count lies within half a count
 of N x/VFS before offset and gain errors.
+
+5. Electrical characteristics
+=============================
+
+The figures below are from RUN_NAME, each the worst at its corner over the values that its bench printed
+(the offset row gives the sigma of its 24 seeds at tt). The column benches run the extracted OTA in both of
+its uses and the extracted integrator, with every other cell as a schematic netlist with junction areas
+and estimated wire loads. The noise figure is an estimate from .noise of the capacitor voltages that the
+sampling edges freeze, because ngspice has no periodic noise analysis. The model rows come from the
+real-number model in Icarus with parameters taken at the same corner from block runs on the same
+netlists, and the logic rows from the RTL in Icarus and the routed layout of the stock OpenROAD flow. A
+dash marks a corner at which a row does not run. The table is generated, so its figures carry the
+precision that signoff printed.
+
+.. include:: characteristics.rst
+
+The count is judged against N x/VFS, with x read from the column line at the two sampling edges. The
+rows without a unit are counts of failed checks or unknown bits.
+
+6. Curves
+=========
+
+The curves below are drawn by ``make plots`` (scripts/plots.tcl) from the run folders of RUN_NAME. The
+transfer curve shows the model's code transitions over the whole range at tt and the counts of the
+three 64-cycle conversions on transistors at the four corners.
+
+.. image:: transfer.png
+
+The INL of the model at each corner is shown below, against the line through the first and last code
+transitions. The bow comes from the integrator's steps at full-scale levels, which the extracted
+integrator makes up to 1.9 % larger than its small-signal gain gives at ss_hot.
+
+.. image:: inl.png
+
+The noise partition at ff and 85 C, the worst corner for noise, is shown below in uV rms at the line:
+the term frozen when az opens, the term frozen when sin opens, the integrator's averaged term and the
+largest devices of the first two. The terms add in power.
+
+.. image:: noise.png
+
+7. Layout
+=========
+
+The OTA and the integrator around it are drawn by one Magic script with no router or generator library.
+The OTA's input pair is a common-centroid quad with a dummy at each end of every row, and Cs and Cint
+are 0.25 pF MIM units in one common-centroid array inside a ring of dummy units. Both cells pass DRC and
+LVS in the cell configurations of the sign-off, and their extracted netlists (capacitance only) stand in
+every column bench. The plot below is drawn by ``make layout-plot``.
+
+.. image:: integrator_layout.png
+
+The logic is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the
+8 MHz clock, the slow and fast Liberty corners and a 5 % derate.
+
+8. Open items
+=============
+
+The items below are open in ``signoff/pending`` at RUN_NAME and are stated there with their runs.
+
+PENDING_ITEMS

@@ -26,10 +26,11 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - blocking (offset)
      - Integrator phases gated by conv, int_rst released in the preset cycle, offset taken from the exact
        identity with u[N].
-     - Offset row. Logic test ``make logic`` checks the int_rst and conv edges cycle by cycle.
+     - Offset row. The logic bench (``make logic``, row logic_bench) checks the int_rst and conv edges
+       cycle by cycle around the model.
        ``make review-r1`` reruns the offset bench with the comparator skewed by +10 and -10 mV.
        Signoff run of 2026-12-22: offset 1.58 mV sigma over 24 samples at tt, met; ``make logic`` prints
-       SEQUENCE PASS.
+       SEQUENCE PASS, from the first logic test, which the logic bench around the model has replaced.
        CI runs of 2026-12-23, 02:26 and 04:08 UTC: 1.29 mV sigma, met.
        ``make review-r1`` on 2026-12-22: with -10, 0 and +10 mV of skew the column offset of each of four
        samples stays within 13 uV (-3.69, -2.01, -0.70 and +0.71 mV), while the comparator threshold moves
@@ -102,19 +103,25 @@ severity, the fix or the reason for none, and the test or run that covers it, wi
      - risk (model_agreement)
      - The block runs measure the CDS transfer at the three conversion levels, and the model replays the
        transistors' decisions.
-     - model_agree at ss_hot on the 95 % conversion. The model is not built yet.
+     - model_agree at every corner in CI, each conversion printed. Run by hand on 2026-12-23 at 09:00 UTC
+       with the settling term as the level squared: -2.5 to +1.8 mV at tt and -3.2 to +7.5 mV at ss_hot
+       (+5.2 mV on the 95 % conversion), against 10 mV. The CI figures are in the README.
    * - R10
      - The integrator leak was given as 7.5e-4 per cycle and as a bow.
      - cosmetic
      - Leak is 1 - (Cs/Cint)/A, 2.5e-4 per cycle at 66 dB, a gain error of 0.13 count at 1024 cycles.
-     - model_inl with the measured leak. The model is not built yet.
+     - model_inl with the measured leak. The leak fits as 1 at tt and 0.99911 at ss_hot (run of
+       2026-12-23 09:01 UTC), and with no leak the ss_hot INL moves from 1.44 to 1.50 LSB, so the leak is no
+       bow, as the fix says. The INL is set by the integrator's settling (design failures 8.9).
    * - D1
      - The CDS output is held for 256 us in the product but only 16 us on transistors when hot. A constant
        leak gives a count error that grows with N squared, and a signal-dependent leak bends the transfer
        curve while the INL row, on a model with no droop term, stays clean.
      - risk (conversion, inl)
      - The droop over a 256 us hold is measured at every corner at low, middle and full signal.
-     - Row cds_droop of the project's configuration. The model's droop term is listed as pending.
+     - Row cds_droop of the project's configuration. The model takes the droop at zero, half and full
+       signal from the same bench at each corner; with no droop the ss_hot INL moves from 1.44 to 1.42 LSB
+       (2026-12-23).
        Run on 2026-12-22 at the four corners: -0.160 to +0.171 mV, worst +0.171 mV at ff_hot and zero
        signal, against 0.25 mV, met.
    * - D2
@@ -205,7 +212,8 @@ was read once more. The findings S1 to S9 are listed in the following table, wit
      - risk (conversion_8mhz)
      - A ``slow_cds`` input holds each CDS cycle for two clocks, so only the conversion runs at 8 MHz.
      - conv_fast sets it; ``make logic`` checks both settings cycle by cycle and the edge times of the CDS
-       phases against the 4 MHz row (SEQUENCE PASS). conversion_8mhz stays a stretch row; on the present design its runs have given no figure yet outside CI (listed in signoff/pending).
+       phases against the 4 MHz row (logic bench, failures = 0 on 2026-12-23). conversion_8mhz stays a
+       stretch row, missed with -1.55 counts at ss_cold (listed in signoff/pending).
    * - S7
      - With only the integrator drawn, the CDS amplifier's OTA had no extracted view.
      - blocking (ota_gain_cds on extracted)

@@ -543,6 +543,26 @@ Each failure met while the first cut was built is kept here with its cause and i
 8.7 Settling excess does not grow as the level squared
    The extracted integrator is still coming back from its slewing overshoot when p2 opens. At tt its
    excess is about 2.1 mV on a step at a full-scale level but 0.12 mV on one at half scale, a twentieth,
-   where the model's term, which grows as the level squared, gives a quarter. int_settle is taken at a
-   full-scale level, as the model defines it, so by a hand estimate the model overstates the bow by about
-   half. This stays open with the inl row.
+   where the model's term, which grows as the level squared, gives a quarter. int_settle was taken at a
+   full-scale level, so by a hand estimate that model overstated the bow by about half. The model now
+   takes the settling as a table by level (8.9).
+
+8.8 Model agreement missed on ideal parameters
+   With the ideal parameter set in place of the extraction, model_agree read up to 42 mV at tt and 76 mV
+   at ss_hot. Cs samples the CDS output 0.3 to 0.6 % below the pixel difference, and by up to 5 mV
+   differently after a 1 and after a 0, and the extracted integrator steps with g = 0.502 and
+   VFS = 0.499 V. u[64] moves by 32.5 mV per mV of CDS error, so the parameters must come from block runs
+   under the column's own Cs load, as the rig rows give them. With the extracted parameters the three
+   conversions agree within -2.5 to +1.8 mV at tt and -3.2 to +7.5 mV at ss_hot (signoff sim of
+   model_agree, 2026-12-23 09:00 UTC, with the settling term of 8.7).
+
+8.9 Model INL missed at ss_hot
+   The inl row reads 1.65 LSB at ss_hot with the settling term of 8.7 (0.91 at tt, 0.37 at ff_hot). With
+   the settling table by level the rig's steps fit within 82 uV rms at tt and 125 uV at ss_hot, against
+   342 and 640 uV before, and the INL reads 0.975 LSB at tt and 1.44 at ss_hot (signoff sim of model_inl,
+   2026-12-23 09:01 UTC). The same parameters with the settling table set to zero give 0.31 LSB at ss_hot,
+   and with no leak or no droop 1.50 and 1.42 LSB, so the full-scale steps of the extracted integrator,
+   1.3 to 1.9 % larger than its small-signal gain gives at ss_hot, set the bow. The table has only the
+   levels that the rig reaches (about 0.25 and 0.47 V); joining the two full-scale levels into one point
+   gave 1.77 LSB. The remaining lever is the integrator itself, its recovery from slewing on a full-scale
+   step within p2, which was not changed here, so the row stays open.

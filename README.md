@@ -150,6 +150,30 @@ time points were accepted and 131649 rejected, ngspice took 1.94 million iterati
 72 % of the time. The extraction gives each finger a device of its own, 123 in the OTA (26 of them shorted
 dummies) and 191 in the integrator, against 36 and 84 on the schematic.
 
+## Model and logic
+
+`model/column_model.sv` is a real-number SystemVerilog model of the column around the same
+`rtl/column_logic.sv`. The CDS amplifier holds cds(x), a piecewise linear transfer through measured points,
+and droops from the moment `sin` opens at a measured rate for that x. The comparator strobes
+u + comp_offset > 0 after each rising edge, and in each p2 the integrator follows
+u[k] = p u[k-1] + g (x - d[k] VFS), with each Cs unit short of its step by a measured fraction that
+depends on its level. Its parameters come from a file named by `+params=`, which `scripts/extract.tcl` writes
+from block runs of the same corner: three rows of the CDS rig with the integrator, comparator and clock
+generator (`bench/model/rows.sp`, at 5, 50 and 95 % with set decisions), the comparator bench and the
+ota_cds bench for the droop. `scripts/spice_run.tcl` composes these decks on signoff's header and netlist,
+so the block runs use the extracted OTA and integrator. Every script stops on a missing, garbled or
+truncated log, which the tcltest suites in `tests/` check.
+
+| bench | what it runs | figure |
+|---|---|---|
+| model_inl | the extraction, then every code of the model in Icarus at 1024 cycles, each transition placed within 1/64 LSB | `inl_lsb` against the endpoint line, with the worst code and DNL |
+| model_agree | the extraction, the three conv conversions on transistors, and the model on the same pixel levels and the transistors' decisions | `error_mv`, the model's u[64] less the transistors' for each conversion |
+| logic | `tests/logic/logic_tb.sv` around the model, every output after each clock edge for every length, both `slow_cds` settings, back-to-back rows, a start in the done cycle, saturation at 1023 and `rst_n` in mid-row; `tests/logic/reset_tb.sv` from an unknown state | `failures`, `unknown_outputs` |
+| flow | `scripts/flow.tcl`: the stock OpenROAD flow on sky130hd at 8 MHz, slow and fast corners, 5 % derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
+
+The datasheet is `doc/datasheet.rst`, with its table of characteristics generated from a signoff run by
+`make datasheet-table` and its curves by `make plots`.
+
 ## Drawn layout
 
 `layout/draw.tcl` paints the OTA and the integrator around it in Magic, with no router or generator library:
@@ -171,8 +195,9 @@ schematic (design failures 6.8).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), xschem, ngspice with d_cosim,
 Icarus Verilog, Magic (which paints the layout and which signoff uses to extract it), Netgen (for signoff's
-LVS), KLayout (for the layout plot alone, outside CI), Tcl 8.6 with tcltest, GNU make, and the SKY130 kit
-under `PDK_ROOT`. `signoff run` prints a
+LVS), Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` (for the flow bench), KLayout (for the
+layout plot alone, outside CI), gnuplot (for the datasheet's curves alone, outside CI), Tcl 8.6 with tcltest
+and tcllib, GNU make, and the SKY130 kit under `PDK_ROOT`. `signoff run` prints a
 verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -199,10 +224,13 @@ the target with a message before anything runs. The test command that `.ci/run` 
 | `design/column.spice` | the column, written by hand, with the logic through d_cosim |
 | `layout/draw.tcl` | the Magic script that paints the OTA and the integrator around it (`make layout`) |
 | `rtl/` | the sequencer and counter in SystemVerilog, and its d_cosim wrapper |
+| `model/` | the real-number model of the column |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the logic |
 | `bench/` | ngspice benches of the rows, the pixel model and the shared bench circuits |
 | `bench/blocks/` | one bench per cell |
+| `bench/model/` | the CDS rig rows of the extraction and the model's testbenches |
 | `scripts/` | Tcl measurements of the benches, the build helpers, the layout plot and the bench time table |
-| `tests/` | tcltest suites, the logic test, test inputs and planted faults |
+| `tests/` | tcltest suites, the logic bench and reset test, test inputs and planted faults |
 | `signoff/` | the sign-off configurations (column, OTA and integrator), the locked limits and the pending list |
 | `review/` | the configuration of the crossings run outside CI (`make crossings`) |
-| `doc/` | design review, design failures, runs outside CI, the crossings' verdict and the layout plot |
+| `doc/` | datasheet, design review, design failures, runs outside CI, the crossings' verdict and the plots |
