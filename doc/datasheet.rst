@@ -276,4 +276,29 @@ The logic is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``
 
 The items below are open in ``signoff/pending`` at RUN_NAME and are stated there with their runs.
 
-PENDING_ITEMS
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - State
+   * - inl
+     - Missed. The model's INL is 0.975 LSB at tt but 1.38 LSB at ss_cold and 1.44 LSB at ss_hot in the
+       runs by hand, against 1 LSB. The bow comes from the extracted integrator's steps at full-scale
+       levels, which come out 0.9 to 1.9 % larger than its small-signal gain gives as the OTA recovers from
+       slewing within p2. Three model forms were tried; the integrator circuit was not changed.
+   * - inl_half (stretch)
+     - Missed, as inl.
+   * - planted model fault
+     - The clock-generator fault aims at the inl row, which fails without it at ss_cold and ss_hot, so the
+       sign-off cannot judge it. At tt a patched copy reads 1.26 LSB against 0.975 LSB.
+   * - conversion_8mhz (stretch)
+     - Missed with -1.55 counts at ss_cold. At 8 MHz each integrator phase is about half of the time
+       that the loop budget assumes.
+   * - column CPU time
+     - The column simulates at about 2.9 s of CPU a clock cycle at tt, against 2 s in the plan.
+   * - CDS transfer at ff, 85 C and 1.62 V
+     - A crossing outside the sign-off corners reads -2.20 mV of CDS transfer error at half scale against
+       1.95 mV. Its cause is not traced.
+   * - one-code sweep at ss_cold
+     - The run outside CI timed out, so one-code steps are checked at tt, ss_hot and ff_hot only.
