@@ -159,8 +159,44 @@ proc datasheet::limit {row} {
     return ""
 }
 
-proc datasheet::table {limits config csv run} {
+# Least and greatest value over the corners, each with the corner that gave
+# it, and the typical figure (the worst at tt, or the sigma of tt's samples).
+proc datasheet::spread {row samples} {
     variable corners
+    set low ""
+    set high ""
+    foreach corner $corners {
+        foreach sample $samples {
+            lassign $sample where value
+            if {$where ne $corner && ![string match ${corner}_* $where]} {
+                continue
+            }
+            if {$low eq "" || $value < [lindex $low 0]} {
+                set low [list $value $corner]
+            }
+            if {$high eq "" || $value > [lindex $high 0]} {
+                set high [list $value $corner]
+            }
+        }
+    }
+    set sigma [expr {[dict exists $row statistic] && [dict get $row statistic] eq "sigma"}]
+    if {$sigma} {
+        return [list "" [worst $row $samples tt] ""]
+    }
+    return [list $low [worst $row $samples tt] $high]
+}
+
+proc datasheet::cell {figure {corner ""}} {
+    if {$figure eq ""} {
+        return "-"
+    }
+    if {$corner eq ""} {
+        return [format %.4g $figure]
+    }
+    return "[format %.4g $figure] ($corner)"
+}
+
+proc datasheet::table {limits config csv run} {
     variable views
     set values [values $csv]
     set lines [list \
@@ -168,21 +204,21 @@ proc datasheet::table {limits config csv run} {
         "" \
         ".. list-table::" \
         "   :header-rows: 1" \
-        "   :widths: 16 14 10 10 10 10 30" \
+        "   :widths: 16 14 14 10 14 32" \
         "" \
         "   * - Row" \
         "     - Limit" \
-        [join [lmap corner $corners {set _ "     - $corner"}] \n] \
+        "     - Min (corner)" \
+        "     - Typ (tt)" \
+        "     - Max (corner)" \
         "     - View"]
     foreach row [rows [list $limits $config]] {
         set name [dict get $row name]
         if {![dict exists $values $name]} {
-            set cells [lmap corner $corners {set _ "not run"}]
+            set cells {"not run" "not run" "not run"}
         } else {
-            set cells [lmap corner $corners {
-                set figure [worst $row [dict get $values $name] $corner]
-                expr {$figure eq "" ? "-" : [format %.4g $figure]}
-            }]
+            lassign [spread $row [dict get $values $name]] low typical high
+            set cells [list [cell {*}$low] [cell $typical] [cell {*}$high]]
         }
         set label $name
         if {[dict exists $row stretch]} {
@@ -190,8 +226,8 @@ proc datasheet::table {limits config csv run} {
         }
         set view [expr {[dict exists $views $name] ? [dict get $views $name] : "not named"}]
         lappend lines "   * - $label" "     - [limit $row]"
-        foreach cell $cells {
-            lappend lines "     - $cell"
+        foreach value $cells {
+            lappend lines "     - $value"
         }
         lappend lines "     - $view"
     }

@@ -39,6 +39,21 @@ test datasheet-1.4 {a corner that a row does not run is empty} -body {
     datasheet::worst $both {{tt 0.2}} ss_cold
 } -result {}
 
+test datasheet-1.5 {the spread gives the least and greatest value with their corners, in both orders} -body {
+    list [datasheet::spread $both {{tt -0.2} {ss_cold 0.6} {ss_hot -0.59} {ff_hot 0.1}}] \
+         [datasheet::spread $both {{ff_hot 0.1} {ss_hot -0.59} {ss_cold 0.6} {tt -0.2}}]
+} -result {{{-0.59 ss_hot} -0.2 {0.6 ss_cold}} {{-0.59 ss_hot} -0.2 {0.6 ss_cold}}}
+
+test datasheet-1.6 {a sigma row gives its sigma as typical and no spread} -body {
+    lmap value [datasheet::spread {name offset max 2 statistic sigma} {{tt_sample_1 1} {tt_sample_2 -1} {tt_sample_3 0}}] {
+        if {$value eq ""} { set value - } else { format %.4f $value }
+    }
+} -result {- 1.0000 -}
+
+test datasheet-1.7 {a value outside the four corners is left out of the spread} -body {
+    datasheet::spread $floor {{tt 70.1} {ff_cold_high_rc 60.0}}
+} -result {{70.1 tt} 70.1 {70.1 tt}}
+
 test datasheet-2.1 {a garbled value is an error} -body {
     datasheet::values [write_case values.csv {row,where,value,unit,netlist conversion,tt,0.2O,counts,schematic}]
 } -returnCodes error -match glob -result {*cannot read*}
