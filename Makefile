@@ -15,7 +15,7 @@ CYCLES   ?= 64
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings bench-times plots datasheet-table clean
+.PHONY: all netlists rtl layout layout-plot test unit logic flow signoff pending convert review-r1 review-r2 review-r3 review-r7 crossings linearity bench-times plots datasheet-table clean
 
 all: netlists rtl layout
 
@@ -116,6 +116,40 @@ review-r1 review-r2 review-r3 review-r7: all
 crossings: all
 	@set -o pipefail; { echo "# Written by make crossings from: signoff run review/crossings.toml -v, $$(date -u '+%F %H:%M UTC')"; \
 	  signoff run review/crossings.toml -v 2>&1; } | tee doc/crossings.txt
+
+# ---------------------------------------------------------------- linearity run
+# Outside CI. Single 64-cycle rows on transistors at each level, and the model
+# at the same line steps with the parameters of the same corner, each read as
+# a deviation from a straight line. The comparison is written to
+# OUT/CORNER.txt. ROWS=FOLDER re-reads FOLDER/CORNER, the --out folder of an
+# earlier transistor run, in place of simulating again.
+
+CORNERS ?= tt ss_hot
+LEVELS  ?= 0.05 0.125 0.2 0.275 0.35 0.425 0.5 0.575 0.65 0.725 0.8 0.875 0.95
+ROWS    ?=
+JOBS    ?= 3
+OUT     ?= build/linearity
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+linearity: all
+	@tclsh scripts/linearity.tcl check signoff/akecds.toml "$(CORNERS)" "$(LEVELS)" "$(ROWS)"
+	@mkdir -p $(OUT)
+	@set -o pipefail; for corner in $(CORNERS); do \
+	  rows=$(OUT)/$$corner/rows; \
+	  if [ -n "$(ROWS)" ]; then \
+	    rows=$(ROWS)/$$corner; \
+	  else \
+	    signoff sim signoff/akecds.toml linearity --corner $$corner --at share=$(subst $(space),$(comma),$(strip $(LEVELS))) \
+	      -j $(JOBS) --out $$rows 2>&1 | tee $(OUT)/$$corner.rows.log || exit 1; \
+	  fi; \
+	  signoff sim signoff/akecds.toml linearity_params --corner $$corner --out $(OUT)/$$corner/params 2>&1 \
+	    | tee $(OUT)/$$corner.params.log || exit 1; \
+	  tclsh scripts/linearity.tcl compare signoff/akecds.toml $$corner "$(LEVELS)" $$rows \
+	    $(OUT)/$$corner/params $(OUT)/$$corner.txt || exit 1; \
+	done
 
 # CPU and elapsed minutes per bench of the last signoff run, for the README.
 bench-times:
