@@ -566,3 +566,12 @@ Each failure met while the first cut was built is kept here with its cause and i
    levels that the rig reaches (about 0.25 and 0.47 V); joining the two full-scale levels into one point
    gave 1.77 LSB. The remaining lever is the integrator itself, its recovery from slewing on a full-scale
    step within p2, which was not changed here, so the row stays open.
+
+8.10 Model off the transistors' line by up to 0.78 LSB at 64 cycles
+   The linearity run (review runs, section 6) read the transistors' deviation from a straight line at 0.34 LSB
+   peak to peak at tt and 0.54 at ss_hot, and the model's at 1.06 and 1.35, an S that runs below the
+   transistors from about 0.2 to 0.5 of full scale and above them from 0.55 to 0.8. The largest difference is
+   +0.48 LSB at 0.05 at tt and +0.78 LSB at 0.725 at ss_hot, against the plan's aim of 0.25. The shape points
+   to the settling table of 8.9 (finding M1 of the design review), which the rig's steps give at about a
+   quarter and the whole of full scale only and which is a straight line between them. The fix is rig steps at levels spread over the range, checked by
+   this run, and it is not made yet.

@@ -108,3 +108,59 @@ listed in ``signoff/pending`` (crossing_cds_transfer). Every other block does wh
 OTA gain at least 68.17 dB and margins at least 56.3 deg, integrator steps within 0.4 % of Cs/Cint, comparator
 decisions in at most 1.63 ns with no wrong one, at least 2.25 ns between the clock phases, and at least
 5.86 uA of column load.
+
+6. Linearity run (M1, M2 and M5)
+================================
+
+``make linearity`` holds the model to the transistors at 64 cycles. At each corner it converts one row on
+transistors at each of thirteen shares of full scale from 0.05 to 0.95 (bench linearity), runs the extraction of
+that corner (bench linearity_params), and converts the line steps read from those rows as rows of the model.
+Each conversion is read as x_est = (VFS (count + 1/2) + (Cint/Cs) u[N]) / (N + 1), with VFS = 0.5 V,
+Cint/Cs = 2 and N = 64, from the count in the done pulse and u[N] = intp - intn where the done cycle's high phase
+ends. The line step is read 2 ns before the az and sin edges (M5). On each side a straight line of x_est against
+the line step is fitted by least squares, and each level's deviation from it is given in LSB of VFS/1024. The
+plan aims for the model to follow the transistors within 0.25 LSB.
+
+The transistor rows were run by ``signoff sim signoff/akecds.toml linearity --corner C --at
+share=0.05,0.125,...,0.95`` at tt and ss_hot on the design of commit 2094486, from 18:36 UTC on 2026-12-23,
+with the extracted OTA and integrator and every other cell on its schematic (``/work/runs/lin0``), seven runs
+at a time on the eight cores beside other simulations. Each level took 5.0 to 11.1 minutes of CPU, 112 CPU
+minutes in all at tt and 101 at ss_hot, and the last table was written at 19:13 UTC. ``make linearity
+ROWS=/work/runs/lin0 OUT=/work/runs/lin/linearity`` then re-read those rows and ran the extraction and the
+model of commit 77e4ed3 at both corners, from 19:20 to 19:41 UTC. The extraction took 7.4 minutes of CPU at
+each corner. The deviations, in LSB, are given in the following table.
+
+=======  ===========  =====  ==========  ===========  =====  ==========
+share    tt                              ss_hot
+-------  ------------------------------  ------------------------------
+\        transistors  model  difference  transistors  model  difference
+=======  ===========  =====  ==========  ===========  =====  ==========
+0.05     +0.09        +0.57  +0.48       +0.27        +0.71  +0.43
+0.125    -0.10         0.00  +0.10       -0.26        +0.09  +0.36
+0.2      -0.18        -0.32  -0.14       -0.21        -0.34  -0.13
+0.275    +0.04        -0.36  -0.40       +0.09        -0.54  -0.63
+0.35     +0.11        -0.34  -0.44       +0.08        -0.52  -0.60
+0.425    +0.12        -0.20  -0.33       +0.18        -0.27  -0.45
+0.5       0.00        -0.02  -0.01       +0.13        -0.06  -0.19
+0.575     0.00        +0.16  +0.16       -0.14        +0.19  +0.32
+0.65     -0.01        +0.33  +0.34       -0.15        +0.43  +0.58
+0.725    -0.11        +0.36  +0.47       -0.27        +0.52  +0.78
+0.8       0.00        +0.25  +0.25       -0.06        +0.41  +0.46
+0.875    +0.16        +0.05  -0.11       +0.28        +0.02  -0.26
+0.95     -0.11        -0.49  -0.38       +0.03        -0.64  -0.67
+=======  ===========  =====  ==========  ===========  =====  ==========
+
+The transistors deviate by 0.34 LSB peak to peak at tt and 0.54 at ss_hot, with no clear shape. The model bows
+in an S, 1.06 LSB peak to peak at tt and 1.35 at ss_hot. It runs below the transistors from about 0.2 to 0.5 of
+full scale and above them from 0.55 to 0.8, where the model's settling table is interpolated between the rig's
+steps (M1). The largest difference is +0.48 LSB at 0.05 at tt and +0.78 LSB at 0.725 at ss_hot, against the aim
+of 0.25 (design failures 8.10). At the levels of model_agree (0.05, 0.5 and 0.95) the differences are +0.48,
+-0.01 and -0.38 LSB at tt and +0.43, -0.19 and -0.67 LSB at ss_hot, and at 0.2 and 0.8 they are -0.14 and +0.25
+LSB at tt and -0.13 and +0.46 LSB at ss_hot (M2). Note that model_agree compares u[64] with the transistors'
+decisions replayed, which this run does not. The tables and the parameters used are in
+``/work/runs/lin/linearity``, and the transistors' readings alone in ``/work/runs/lin/transistors``.
+
+The estimate takes the nominal Cint/Cs of 2. The extraction fits the integrator gain g as 0.5005 at tt and
+0.4977 at ss_hot, so each side's x_est carries up to about 0.06 LSB of the sawtooth (2 - 1/g) u[N] / 65. The
+model's g is the extraction's, so this part is common to both sides and cancels in the difference. The other
+corners, ss_cold and ff_hot, were not run.

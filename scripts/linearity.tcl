@@ -365,7 +365,7 @@ proc linearity::compare {transistors models} {
 
 proc linearity::transistor_lines {transistors} {
     set deviations [deviations [lmap level $transistors {dict get $level x}] [lmap level $transistors {dict get $level x_est}]]
-    set lines [list [format "%-7s %-14s %5s %-14s %-14s %13s" share x_v count u_n_v x_est_v deviation_lsb]]
+    set lines [list [format "# %-5s %-14s %5s %-14s %-14s %13s" share x_v count u_n_v x_est_v deviation_lsb]]
     foreach level $transistors deviation $deviations {
         lappend lines [format "%-7s %.9e %5d %+.7e %.9e %+13.4f" [dict get $level share] [dict get $level x] \
             [dict get $level count] [dict get $level final] [dict get $level x_est] $deviation]
@@ -374,18 +374,18 @@ proc linearity::transistor_lines {transistors} {
 }
 
 proc linearity::comparison_lines {transistors models result} {
-    set lines [list [format "%-7s %10s %5s %10s %8s %5s %10s %8s %10s" \
+    set lines [list [format "# %-5s %10s %5s %10s %8s %5s %10s %9s %8s" \
         share x_mv count u_n_mv tran_lsb count u_n_mv model_lsb diff_lsb]]
     foreach level $transistors model $models tran [dict get $result tran] own [dict get $result model] \
             difference [dict get $result differences] {
-        lappend lines [format "%-7s %10.4f %5d %+10.4f %+8.3f %5d %+10.4f %+8.3f %+10.3f" [dict get $level share] \
+        lappend lines [format "%-7s %10.4f %5d %+10.4f %+8.3f %5d %+10.4f %+9.3f %+8.3f" [dict get $level share] \
             [expr {1e3 * [dict get $level x]}] [dict get $level count] [expr {1e3 * [dict get $level final]}] $tran \
             [dict get $model count] [expr {1e3 * [dict get $model final]}] $own $difference]
     }
     set worst [dict get $result worst_index]
-    lappend lines "" \
-        [format "transistor deviation %.3f LSB peak to peak, model %.3f LSB" [dict get $result tran_pp] [dict get $result model_pp]] \
-        [format "largest difference %+.3f LSB at share %s" [dict get $result worst] [dict get [lindex $transistors $worst] share]]
+    lappend lines \
+        [format "# transistor deviation %.3f LSB peak to peak, model %.3f LSB" [dict get $result tran_pp] [dict get $result model_pp]] \
+        [format "# largest difference %+.3f LSB at share %s" [dict get $result worst] [dict get [lindex $transistors $worst] share]]
     return $lines
 }
 

@@ -171,6 +171,20 @@ truncated log, which the tcltest suites in `tests/` check.
 | logic | `tests/logic/logic_tb.sv` around the model, every output after each clock edge for every length, both `slow_cds` settings, back-to-back rows, a start in the done cycle, saturation at 1023 and `rst_n` in mid-row; `tests/logic/reset_tb.sv` from an unknown state | `failures`, `unknown_outputs` |
 | flow | `scripts/flow.tcl`: the stock OpenROAD flow on sky130hd at 8 MHz, slow and fast corners, 5 % derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
+The model is held to the transistors by `make linearity`, outside CI. At each corner of `CORNERS` (tt and
+ss_hot by default) it converts one 64-cycle row on transistors at each share of full scale in `LEVELS` (the
+linearity bench, thirteen levels from 0.05 to 0.95 by default, `JOBS` runs at once), runs the extraction of
+that corner (the command bench linearity_params) and converts the line steps read from those rows as 64-cycle
+rows of the model (`bench/model/linearity_tb.sv`). `scripts/linearity.tcl` reads each conversion as
+x_est = (VFS (count + 1/2) + (Cint/Cs) u[N]) / (N + 1), which holds for an ideal integrator whatever the
+comparator decides, fits a straight line to x_est against the line step on each side, and writes each level's
+deviation from it in LSB of VFS/1024, with the model's less the transistors', to `OUT/CORNER.txt`
+(`build/linearity` by default). `ROWS=FOLDER` re-reads finished transistor rows from `FOLDER/CORNER` instead
+of simulating them again, so the model side can be redone when the model changes. Each transistor level takes
+5 to 11 minutes of CPU and the extraction about 7. At least eleven levels between 0.05 and 0.95 are needed,
+with one near 0.2 and one near 0.8, and a wrong argument or an incomplete rows folder stops the target before
+anything runs.
+
 The datasheet is `doc/datasheet.rst`, with its table of characteristics generated from a signoff run by
 `make datasheet-table` and its curves by `make plots`.
 
