@@ -134,8 +134,9 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-linearity: all
+linearity:
 	@tclsh scripts/linearity.tcl check signoff/akecds.toml "$(CORNERS)" "$(LEVELS)" "$(ROWS)"
+	@$(MAKE) --no-print-directory all
 	@mkdir -p $(OUT)
 	@set -o pipefail; for corner in $(CORNERS); do \
 	  rows=$(OUT)/$$corner/rows; \

@@ -127,8 +127,8 @@ with the extracted OTA and integrator and every other cell on its schematic (``/
 at a time on the eight cores beside other simulations. Each level took 5.0 to 11.1 minutes of CPU, 112 CPU
 minutes in all at tt and 101 at ss_hot, and the last table was written at 19:13 UTC. ``make linearity
 ROWS=/work/runs/lin0 OUT=/work/runs/lin/linearity`` then re-read those rows and ran the extraction and the
-model of commit 77e4ed3 at both corners, from 19:20 to 19:41 UTC. The extraction took 7.4 minutes of CPU at
-each corner. The deviations, in LSB, are given in the following table.
+model of commit 77e4ed3 at both corners, from 19:20 to 19:41 UTC. The extraction took 7.4 minutes of CPU at tt
+and 6.9 at ss_hot. The deviations, in LSB, are given in the following table.
 
 =======  ===========  =====  ==========  ===========  =====  ==========
 share    tt                              ss_hot

@@ -253,6 +253,24 @@ test linearity-args-gap {no level near 0.8 fails} -body {
     linearity::check_arguments tt {0.05 0.125 0.2 0.275 0.35 0.425 0.5 0.575 0.65 0.74 0.86 0.9 0.95} $corners
 } -returnCodes error -result {no level lies within 0.05 of 0.8}
 
+test linearity-main-check {the check command passes whole rows of every level} -setup {
+    set here [pwd]
+    cd $root
+} -body {
+    linearity::main [list check signoff/akecds.toml tt $shares [file join $cases linearity_rows]]
+} -cleanup {
+    cd $here
+} -result {}
+
+test linearity-main-check-missing {the check command stops on a corner with no rows} -setup {
+    set here [pwd]
+    cd $root
+} -body {
+    linearity::main [list check signoff/akecds.toml {tt ss_hot} $shares [file join $cases linearity_rows]]
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {no folder *linearity_rows/ss_hot}
+
 test linearity-main-usage {a command with the wrong arguments fails with its usage} -body {
     linearity::main {compare signoff/akecds.toml tt}
 } -returnCodes error -match glob -result {usage: tclsh scripts/linearity.tcl check *}
