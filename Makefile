@@ -157,14 +157,20 @@ bench-times:
 	tclsh scripts/bench_times.tcl build/signoff/akecds/spec
 
 # The datasheet's curves from the run folders of one signoff run of the column,
-# named in the plots: make plots RUN="the run's name" [SPEC=folder].
-SPEC ?= build/signoff/akecds/spec
-RUN  ?=
+# named in the plots: make plots RUN="the run's name" [SPEC=folder]. With
+# LINEARITY (an OUT folder of make linearity) and LINEARITY_RUN, the INL plot
+# carries the transistors' points of that run.
+SPEC          ?= build/signoff/akecds/spec
+RUN           ?=
+LINEARITY     ?=
+LINEARITY_RUN ?=
 
 plots:
 	@[ -n "$(RUN)" ] || { echo "plots: give RUN, the name of the signoff run that the plots come from" >&2; exit 2; }
 	@[ -d "$(SPEC)" ] || { echo "plots: no run folder $(SPEC)" >&2; exit 2; }
-	tclsh scripts/plots.tcl $(SPEC) "$(RUN)"
+	@[ -z "$(LINEARITY)" ] || [ -d "$(LINEARITY)" ] || { echo "plots: no linearity folder $(LINEARITY)" >&2; exit 2; }
+	@[ -z "$(LINEARITY)" ] || [ -n "$(LINEARITY_RUN)" ] || { echo "plots: give LINEARITY_RUN, the name of the linearity run" >&2; exit 2; }
+	tclsh scripts/plots.tcl $(SPEC) "$(RUN)" $(if $(LINEARITY),$(LINEARITY) "$(LINEARITY_RUN)")
 
 # The electrical characteristics table of the datasheet from the same run.
 datasheet-table:

@@ -133,13 +133,59 @@ proc plots::transfer {spec work png run} {
               '$measured' using 1:2 axes x1y2 with points pointtype 7 title 'transistors, 64 cycles, four corners'"] \n] $png
 }
 
-proc plots::inl {spec work png run} {
+# A table of make linearity: share, line step in mV, then count, u_n and
+# deviation on transistors and on the model, and their difference. Returns
+# the code of each line step and the transistors' deviation.
+proc plots::linearity_points {path} {
+    set points {}
+    foreach line [read_lines $path] {
+        if {[string match #* $line] || [string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 9} {
+            error "$path: '$line' is not a row of the linearity table"
+        }
+        lassign $fields share step count state deviation
+        foreach value [list $step $deviation] {
+            if {![string is double -strict $value]} {
+                error "$path: '$value' is not a number"
+            }
+        }
+        lappend points [list [expr {$step * 1024.0 / 500.0}] [expr {double($deviation)}]]
+    }
+    if {[llength $points] < 11} {
+        error "$path holds [llength $points] levels, fewer than 11"
+    }
+    return $points
+}
+
+# The model's INL at every corner, with the transistors' deviations of the
+# linearity run at the corners that it ran (LINEARITY/CORNER.txt).
+proc plots::inl {spec work png run {linearity ""} {linearity_run ""}} {
     variable corners
     set lines {}
     foreach corner $corners {
         set data [file join $work inl_$corner.dat]
         write_data $data [lmap row [inl_table [file join $spec model_inl $corner inl_codes.txt]] {list [lindex $row 0] [lindex $row 2]}]
-        lappend lines "'$data' using 1:2 with lines title '$corner'"
+        lappend lines "'$data' using 1:2 with lines title 'model, $corner'"
+    }
+    if {$linearity ne ""} {
+        set found 0
+        foreach corner $corners {
+            set table [file join $linearity $corner.txt]
+            if {![file exists $table]} {
+                continue
+            }
+            set data [file join $work linearity_$corner.dat]
+            write_data $data [linearity_points $table]
+            lappend lines "'$data' using 1:2 with points pointtype 7 title 'transistors, 64-cycle rows, $corner'"
+            incr found
+        }
+        if {!$found} {
+            error "$linearity holds no linearity table of any corner"
+        }
+        set run "$run; transistor points from $linearity_run"
     }
     gnuplot [join [list [header $png "INL of the model, 1024 cycles" $run] \
         "set xlabel 'code'" "set ylabel 'INL (LSB)'" "set xrange \[0:1023\]" \
@@ -172,16 +218,16 @@ proc plots::noise {spec work png run where} {
 # ---------------------------------------------------------------- main
 
 if {[info exists argv0] && [file tail $argv0] eq "plots.tcl"} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh plots.tcl SPEC_FOLDER RUN_LABEL"
+    if {[llength $argv] != 2 && [llength $argv] != 4} {
+        puts stderr "usage: tclsh plots.tcl SPEC_FOLDER RUN_LABEL ?LINEARITY_FOLDER LINEARITY_RUN_LABEL?"
         exit 2
     }
-    lassign $argv spec run
+    lassign $argv spec run linearity linearity_run
     set work [file join build plots]
     file mkdir $work
     if {[catch {
         plots::transfer $spec $work doc/transfer.png $run
-        plots::inl $spec $work doc/inl.png $run
+        plots::inl $spec $work doc/inl.png $run $linearity $linearity_run
         plots::noise $spec $work doc/noise.png $run ff_hot_temp_85
     } message]} {
         puts stderr "plots: $message"

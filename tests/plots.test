@@ -29,6 +29,22 @@ test plots-1.2 {the largest devices of the asked term only} -body {
         {az_uv = 99.6}}] sin
 } -result {xpixel.xfollow 22.92}
 
+test plots-1.3 {linearity rows give the code of each line step and the transistors' deviation} -body {
+    set rows {{# share x_mv count u_n_mv tran_lsb count u_n_mv model_lsb diff_lsb}}
+    foreach share {0.05 0.125 0.2 0.275 0.35 0.425 0.5 0.575 0.65 0.725 0.8} deviation {+0.1 -0.1 -0.2 0 0.1 0.1 0 0 0 -0.1 0} {
+        lappend rows [list $share [expr {500.0 * $share}] 3 -77.3 $deviation 3 -76.4 0.5 0.4]
+    }
+    lrange [plots::linearity_points [write_case linearity.txt $rows]] 0 2
+} -result {{51.2 0.1} {128.0 -0.1} {204.8 -0.2}}
+
+test plots-2.6 {a linearity table with a garbled or short row is an error} -body {
+    plots::linearity_points [write_case short.txt {{0.05 24.85 3 -77.3 +0.094 3 -76.4 +0.571}}]
+} -returnCodes error -match glob -result {*is not a row of the linearity table}
+
+test plots-2.7 {a linearity table of fewer than eleven levels is an error} -body {
+    plots::linearity_points [write_case few.txt {{0.05 24.85 3 -77.3 +0.094 3 -76.4 +0.571 +0.477}}]
+} -returnCodes error -match glob -result {*holds 1 levels, fewer than 11}
+
 test plots-2.1 {a garbled figure is an error} -body {
     plots::figures [write_case garbled.log {{input_mv = 25O.1}}] input_mv
 } -returnCodes error -match glob -result {*is not a number}
@@ -49,7 +65,7 @@ test plots-2.5 {a per-code table cut short is an error} -body {
     plots::inl_table [write_case inl.txt [lmap code {1 2 3} {list $code [expr {$code - 0.5}] 0.1}]]
 } -returnCodes error -match glob -result {*holds 3 codes, fewer than 1000}
 
-foreach name {conv.log noise.log garbled.log other.log cut.log inl.txt} {
+foreach name {conv.log noise.log garbled.log other.log cut.log inl.txt linearity.txt short.txt few.txt} {
     file delete [file join [temporaryDirectory] $name]
 }
 cleanupTests
