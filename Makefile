@@ -107,8 +107,9 @@ convert: all
 # Outside CI. Each works on a copy of the tree in build/review and writes its
 # summary to build/review/RUN.txt; the results are kept in doc/review_runs.rst.
 
+# REVIEW_CORNERS narrows review-r2 to some of the four corners.
 review-r1 review-r2 review-r3 review-r7: all
-	tclsh scripts/review.tcl $(@:review-%=%)
+	tclsh scripts/review.tcl $(@:review-%=%) $(if $(REVIEW_CORNERS),"$(REVIEW_CORNERS)")
 
 # Each block's bench at the three crossings of the supply and temperature
 # ranges that the sign-off corners leave out. The verdict, failures too, is

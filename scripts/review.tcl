@@ -1,12 +1,24 @@
 # ---------------------------------------------------------------- review.tcl
 # Design-review runs outside CI, each on a copy of the tree
 
-set usage "usage: tclsh scripts/review.tcl r1|r2|r3|r7"
-if {[llength $argv] != 1 || [lindex $argv 0] ni {r1 r2 r3 r7}} {
+set usage "usage: tclsh scripts/review.tcl r1|r2|r3|r7 ?CORNERS?"
+set known {tt ss_cold ss_hot ff_hot}
+if {[llength $argv] ni {1 2} || [lindex $argv 0] ni {r1 r2 r3 r7}} {
     puts stderr $usage
     exit 2
 }
 set run [lindex $argv 0]
+set corners [expr {[llength $argv] == 2 ? [lindex $argv 1] : $known}]
+foreach corner $corners {
+    if {$corner ni $known} {
+        puts stderr "review: unknown corner '$corner', not one of $known"
+        exit 2
+    }
+}
+if {![llength $corners]} {
+    puts stderr "review: no corner given"
+    exit 2
+}
 set root [pwd]
 set folder [file join $root build review $run]
 
@@ -92,7 +104,7 @@ switch $run {
         # corner; the corners run side by side.
         set tree [file join $folder tree]
         copy_tree $tree
-        report_lines [simulate $tree sweep --corner tt,ss_cold,ss_hot,ff_hot]
+        report_lines [simulate $tree sweep --corner [join $corners ,]]
     }
     r3 {
         # Sample timing at the fast hot and slow cold corners, side by side.
