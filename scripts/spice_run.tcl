@@ -122,6 +122,89 @@ proc spice::standard_cells {names defined} {
     return [join $blocks \n]
 }
 
+# An extracted cell is flat, so a node of its subcell (x1.cmfb) is named
+# x1_cmfb in it. Every node name of each extracted subcircuit that holds an
+# underscore, by cell.
+proc spice::flat_nodes {netlist} {
+    set nodes {}
+    set cell ""
+    set extracted {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^\* (\S+), extracted} $line -> name]} {
+            lappend extracted [string tolower $name]
+        }
+    }
+    regsub -all {\n\+} $netlist { } joined
+    foreach line [split $joined \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set cell [expr {[string tolower $name] in $extracted ? [string tolower $name] : ""}]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set cell ""
+            continue
+        }
+        if {$cell eq "" || ![regexp -nocase {^\s*[xcrm]} $line]} {
+            continue
+        }
+        foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string first = $field] >= 0} {
+                break
+            }
+            if {[string first _ $field] >= 0} {
+                dict set nodes $cell [string tolower $field] 1
+            }
+        }
+    }
+    return $nodes
+}
+
+# A deck names nodes inside a subcell by the schematic's hierarchy
+# (xint.x1.cmfb). Where the instance is of an extracted cell whose flat
+# netlist holds the joined name, the reference becomes xint.x1_cmfb, as
+# signoff writes its own decks; otherwise a holding path would hang on a
+# node that does not exist.
+proc spice::flatten_references {body netlist} {
+    set nodes [flat_nodes $netlist]
+    if {![dict size $nodes]} {
+        return $body
+    }
+    set instances {}
+    regsub -all {\n\+} $body { } joined
+    foreach line [split $joined \n] {
+        if {![regexp -nocase {^\s*(x\S*)} $line -> instance]} {
+            continue
+        }
+        set model ""
+        foreach field [regexp -all -inline {\S+} $line] {
+            if {[string first = $field] >= 0} {
+                break
+            }
+            set model [string tolower $field]
+        }
+        if {[dict exists $nodes $model]} {
+            dict set instances [string tolower $instance] $model
+        }
+    }
+    set result ""
+    set start 0
+    foreach {whole instance inner} [regexp -all -inline -indices {\m(x\w*)\.((?:\w+\.)+\w+)} $body] {
+        set name [string tolower [string range $body {*}$instance]]
+        set path [string range $body {*}$inner]
+        if {![dict exists $instances $name]} {
+            continue
+        }
+        set flat [string map {. _} $path]
+        if {![dict exists $nodes [dict get $instances $name] [string tolower $flat]]} {
+            continue
+        }
+        append result [string range $body $start [expr {[lindex $inner 0] - 1}]] $flat
+        set start [expr {[lindex $inner 1] + 1}]
+    }
+    append result [string range $body $start end]
+    return $result
+}
+
 proc spice::compose {deck out} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -137,6 +220,7 @@ proc spice::compose {deck out} {
     set title [lindex $lines 0]
     set body [inline $deck $listed $root 0]
     set body [join [lrange [split $body \n] 1 end] \n]
+    set body [flatten_references $body $netlist]
     set cells [standard_cells [concat [called $body] [called $netlist]] [concat $listed [subckt_names $body]]]
 
     set channel [open $out w]

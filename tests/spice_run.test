@@ -54,6 +54,30 @@ proc composed {} {
     }
 }
 
+# ---------------------------------------------------------------- references into flat cells
+
+set flat_netlist "* integrator, extracted by Magic
+.subckt integrator in out vdd vss
+X0 x1_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8
+X1 out x1_cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+.ends
+* bias
+.subckt bias ibias x1_cmfb vdd vss
+r1 ibias vss 1k
+.ends"
+
+test flatten-extracted {a reference into the subcell of an extracted cell takes the flat name} -body {
+    spice::flatten_references "xint in out\n+ vdd 0 integrator\nxh xint.x1.cmfb cm hold\nlet a = v(xint.x1.tail)" $flat_netlist
+} -result "xint in out\n+ vdd 0 integrator\nxh xint.x1_cmfb cm hold\nlet a = v(xint.x1_tail)"
+
+test flatten-untouched {a node of the cell itself, a node it lacks and a schematic cell's subcell stay} -body {
+    spice::flatten_references "xint in out vdd 0 integrator\nxb a b vdd 0 bias\nxh xint.sum_p xint.x1.gone xb.x1.cmfb hold" $flat_netlist
+} -result "xint in out vdd 0 integrator\nxb a b vdd 0 bias\nxh xint.sum_p xint.x1.gone xb.x1.cmfb hold"
+
+test flatten-nothing-extracted {a netlist with no extracted cell leaves the deck as it is} -body {
+    spice::flatten_references "xint in out vdd 0 integrator\nxh xint.x1.cmfb cm hold" ".subckt integrator in out vdd vss\nX1 out x1_cmfb vss vss n w=1 l=1\n.ends"
+} -result "xint in out vdd 0 integrator\nxh xint.x1.cmfb cm hold"
+
 # ---------------------------------------------------------------- compose
 
 test compose-title {the title line stays first and the header and netlist follow} -body {
