@@ -81,6 +81,22 @@ Each failure met while the first cut was built is kept here with its cause and i
    2 pF a side to differential noise and none to the common mode. startup then reads 18.2 to 18.4 us at the
    four corners.
 
+1.14 CMFB refresh leaves the gain in use 20 to 28 dB short at the slow corners (open)
+   The gain in use was read from clocked column transients as the differential summing-node voltage against
+   the differential output at the end of a phase, fitted over the 65 cycles of a 64-cycle row. The integrator
+   OTA reads 75.7 dB at the end of p2 at tt, but 52.7 dB at ss_hot and 44.6 dB at ss_cold, against at least
+   73 dB from the AC benches, and the leak (Cs/Cint)/A of those figures, 1.2e-3 and 2.9e-3 a cycle, is the
+   leak that the model's extraction fits there. The CDS OTA reads 52.6 dB at the sin edge at tt. Both come
+   from the CMFB refresh: each c2 puts C3 and C4, charged to vcm - cmref, across out - cmfb, which kicks each
+   output by C3 Vd/2. The integrator takes that kick with its Cs charge at the start of p2 and slews through
+   p2 at the slow corners, and the CDS loop crosses unity at only 1.6 MHz in transfer, so part of the kick,
+   proportional to the output, is still there at the sampling instant. With the integrator OTA's C3 and C4
+   halved, ss_hot reads 70.2 dB and ss_cold 53.9 dB. An AC bench that carries the refresh capacitors as their
+   equivalent conductance (f C3 per output) reads about 43 dB for both uses at tt, 30 dB below the transients,
+   because each loop settles most of each kick within its phase, so the gain benches were left as they are.
+   The runs were ngspice copies of the linearity and tb_cds_amp decks that signoff writes, with the summing
+   nodes saved, on 2026-12-23 from 18:50 to 20:50 UTC.
+
 2. Comparator, clock generator and feedback switches
 ====================================================
 
@@ -144,6 +160,27 @@ Each failure met while the first cut was built is kept here with its cause and i
 3.6 Minimum switches too slow
    They lagged Cin by 30 ns. The CDS switches were upsized, and the injection before the dummies stays under
    1 mV.
+
+3.7 Held output 0.5 % short of the line step (open)
+   tb_cds_amp read -3.25 mV at 95 % at tt and -2.20 mV at 50 % at ff, 1.62 V, 85 C (crossing_cds_transfer).
+   The OTA's CMFB refresh kicks each output by C3 Vd/2 at every c2 (design failures 1.14), and in transfer the
+   loop, with the line inside it, leaves about 2.5 mV of the kick at 95 % when sin opens at the end of c1, of
+   which about half is held. On a one-row copy of tb_cds_amp at tt (-3.03 mV at 95 %) the refresh in transfer
+   gives -1.12 mV, the bench's Cs load kicking the output at the first p1 -1.55 mV, the refresh in hold
+   -0.02 mV, and the OTA's dc gain with the switch charge -0.33 mV. In the column, where the Cs kick follows
+   the DAC level, the mean of the CDS output at the ends of p1 is -1.63, -0.87 and -0.13 mV from the step at
+   95, 50 and 5 % at tt, a gain error of -0.34 %. Two changes to the CDS amplifier alone were tried. Holding
+   c2 off from the az edge to the sin edge (o21a_1 and a21o_1 on c2 and c2b) took the column to -0.49 and
+   -0.28 mV at 95 and 50 % and tb_cds_amp at ff, 1.62 V, 85 C to -1.47 mV at 50 % (signoff sim
+   review/crossings.toml tb_cds_amp --corner ff_hot_low_vdd, 2026-12-23 20:34 UTC), but the output common mode
+   then recovers from the line step at about 0.66 a cycle and drags the differential output through the
+   line-side input plate, and the conv bench read -107.6 uV of settling residual at ss_hot and -54.7 uV at
+   ss_cold against 50 uV (signoff sim signoff/akecds.toml conv at each corner, 19:38 UTC). Keeping six
+   refreshes after the az edge and holding off the last six before the sin edge (six flip-flops on c1) left
+   the common mode 11.3 mV from VCM at the sin edge on the block bench at tt. Neither was kept, and the fix is
+   left to the CMFB of the OTA cell. Every figure here is on the extracted OTA and integrator with the CDS
+   amplifier as a schematic. The figures without a command come from ngspice copies of the decks that signoff
+   writes, run between 18:50 and 20:50 UTC.
 
 4. Column and benches
 =====================
