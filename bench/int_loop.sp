@@ -47,8 +47,9 @@ xq    qs    q    qb    vdd phase
 xhalf halfs half halfb vdd phase
 
 * ---------------------------------------------------------------- integrator and its neighbours
+* The integrator's CMFB phases are swapped, as in the column.
 xint  vinp vinn dacap dacan dacbp dacbn intp intn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
-+     vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd 0 integrator
++     vcm c2 c2b c1 c1b vbn vbp vcn vcp vdd 0 integrator
 xcmp  intp intn p1 cq cqb vdd 0 comparator
 xdac  q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd 0 fbdac
 
@@ -102,7 +103,8 @@ foreach state 1 2
   meas tran tran_cm_error find tran_cm at=$at
   let supply = v(vdd)[length(v(vdd)) - 1]
 
-* phase levels of the state, with c1 high in p1 and c2 in p2
+* phase levels of the state, with c1 high in p1 and c2 in p2, so the
+* OTA's refresh capacitors are across its outputs in p1
   if $state = 1
     alter vp1 dc = $&supply
     alter vp1d dc = $&supply

@@ -21,8 +21,12 @@ xload   pix vbl vss                       csload
 xcds    pix vcm az azb sin sinb cdsp cdsn c1 c1b c2 c2b vbn vbp vcn vcp vdd vss  cds_amp
 
 * ---------------------------------------------------------------- modulator
+* The integrator's CMFB phases are swapped, so its OTA refreshes in p1, where
+* the summing node floats and the kick moves no charge. Refreshed in p2, the
+* kick was still unsettled at the end of p2 at the slow corners and left a
+* leak proportional to the integrator state.
 xint    cdsp cdsn dacap dacan dacbp dacbn intp intn p1 p1b p1d p1db p2 p2b p2d p2db
-+       int_rst int_rstb vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd vss  integrator
++       int_rst int_rstb vcm c2 c2b c1 c1b vbn vbp vcn vcp vdd vss  integrator
 xcmp    intp intn p1 q qb vdd vss  comparator
 xdac    qr qrb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd vss  fbdac
 xclk    clk conv c1 c1b c2 c2b p1 p1b p1d p1db p2 p2b p2d p2db vdd vss  clkgen

@@ -46,8 +46,8 @@ The cells are listed in the following table.
      - mirrors the 1 uA reference into every bias of the column
      - schematic
    * - ota
-     - folded-cascode fully differential OTA with switched-capacitor CMFB, used by the CDS amplifier and
-       the integrator
+     - folded-cascode fully differential OTA with switched-capacitor CMFB, used by the CDS amplifier
+       (refreshed in c2) and the integrator (refreshed in c1, which coincides with p1)
      - extracted layout
    * - cds_amp
      - offset-storing unity-gain CDS amplifier, Cin = Cf = 6 pF of MIM per side

@@ -96,6 +96,7 @@ Each failure met while the first cut was built is kept here with its cause and i
    because each loop settles most of each kick within its phase, so the gain benches were left as they are.
    The runs were ngspice copies of the linearity and tb_cds_amp decks that signoff writes, with the summing
    nodes saved, on 2026-12-23 from 18:50 to 20:50 UTC.
+   The integrator's part is fixed by refreshing its CMFB in p1 (2.8). The CDS amplifier's stays open.
 
 2. Comparator, clock generator and feedback switches
 ====================================================
@@ -132,6 +133,39 @@ Each failure met while the first cut was built is kept here with its cause and i
    input: the conv bench at ss_cold counted 26 against 31.85 at mid-scale, and conv_fast 21 against 31.12.
    All 36 integrator switches are now lvt 1/0.35 and 2/0.35 gates, under 10.3 kOhm from 0.4 to 1.2 V at
    ss_cold, as in the feedback switches.
+
+2.8 Integrator CMFB refreshed in p2
+   The integrator's OTA took c1 and c2 as the CDS amplifier's does, so its refresh capacitors C3 and C4 went
+   across out - cmfb in c2, which coincides with p2. Their kick, proportional to the integrator state u,
+   arrived with the Cs charge, and at the slow corners it was not settled when p2 ended, so charge in
+   proportion to u stayed on Cs (1.14). The column now gives the integrator's c1 pins the c2 clocks and its c2
+   pins the c1 clocks, and every bench that instantiates the integrator does the same. The refresh then falls
+   in p1, where the summing node floats and a kick moves no charge. The drawn cells are unchanged.
+
+   The summing-node error at the end of p2, fitted against u and the decision over the 65 cycles of a 64-cycle
+   row at 50 %, is given in the following table as a gain, with the leak (Cs/Cint)/A that it gives.
+
+   =========  ===============  ===============  ===========  ===========
+   corner     refresh in p2    refresh in p1    leak before  leak after
+   =========  ===============  ===============  ===========  ===========
+   tt         75.7 dB          75.0 dB          8.2e-5       8.9e-5
+   ss_hot     52.0 dB          73.0 dB          1.3e-3       1.1e-4
+   ss_cold    44.6 dB          71.5 dB          2.9e-3       1.3e-4
+   =========  ===============  ===============  ===========  ===========
+
+   At the end of p1 the unsettled kick now reads 64.3 dB at ss_hot and 45.4 dB at ss_cold, against 75.6 and
+   72.6 dB before, and it costs nothing because Cs is away. The comparator made the same 65 decisions in each
+   pair of runs, and u at the end of the row moved by 2.5 mV at ss_hot and 2.7 mV at ss_cold. The figures come
+   from ngspice copies of the linearity decks that signoff writes (signoff sim signoff/akecds.toml linearity
+   --at share=0.5, 2026-12-23 21:22 UTC), with the summing nodes saved, run from 21:34 UTC. The figures
+   before the change come from the same decks with the integrator's clocks as they were, run at 19:04 (tt),
+   20:34 (ss_cold) and 21:40 UTC (ss_hot). Every figure is on the extracted OTA and integrator with the other
+   cells as schematics.
+
+   In ota_int at tt the p1 loop, which now carries C3 and C4 on its outputs, crosses unity at 14.1 MHz and
+   the p2 loop at 10.4 MHz, against 17.7 and 8.5 MHz before, and pm_int_dm is at least 66.7 degrees against
+   62.9 (signoff sim signoff/akecds.toml ota_int at the four corners, 21:59 UTC, and on the previous commit
+   at 22:05 UTC).
 
 3. CDS amplifier and pixel model
 ================================

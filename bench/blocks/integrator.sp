@@ -57,8 +57,9 @@ xc2   c2s  c2  c2b  vdd phase
 xrst  rsts rst rstb vdd phase
 
 * ---------------------------------------------------------------- integrator and its load
+* The integrator's CMFB phases are swapped, as in the column.
 xdut  vinp vinn dacap dacan dacbp dacbn outp outn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
-+     vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd 0 integrator
++     vcm c2 c2b c1 c1b vbn vbp vcn vcp vdd 0 integrator
 * comparator input and wire
 cloadp outp 0 25f
 cloadn outn 0 25f

@@ -106,7 +106,7 @@ xq       q_s       q       qb        vdd phase
 xclk     clk conv c1 c1b c2 c2b p1 p1b p1d p1db p2 p2b p2d p2db vdd 0  clkgen
 xcds     pix vcm az azb sin sinb cdsp cdsn c1 c1b c2 c2b vbn vbp vcn vcp vdd 0  cds_amp
 xint     cdsp cdsn dacap dacan dacbp dacbn intp intn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
-+        vcm c1 c1b c2 c2b vbn vbp vcn vcp vdd 0  integrator
++        vcm c2 c2b c1 c1b vbn vbp vcn vcp vdd 0  integrator
 xcmp     intp intn p1 cq cqb vdd 0  comparator
 xdac     q qb half vrefp vrefn vcm dacap dacan dacbp dacbn vdd 0  fbdac
 
