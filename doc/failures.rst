@@ -165,7 +165,16 @@ Each failure met while the first cut was built is kept here with its cause and i
    In ota_int at tt the p1 loop, which now carries C3 and C4 on its outputs, crosses unity at 14.1 MHz and
    the p2 loop at 10.4 MHz, against 17.7 and 8.5 MHz before, and pm_int_dm is at least 66.7 degrees against
    62.9 (signoff sim signoff/akecds.toml ota_int at the four corners, 21:59 UTC, and on the previous commit
-   at 22:05 UTC).
+   at 22:05 UTC). The conv rows at the four corners moved by at most 0.001 count, 0.4 uV and 0.04 mV
+   (signoff sim signoff/akecds.toml conv, 21:49 UTC, against the previous commit from 22:25 UTC).
+
+   The model's extraction then stopped at ss_hot (open). Its ota_cds run, which scripts/spice_run.tcl composes
+   from the bench, failed with a time step too small 125.5 ns into a clock cycle, in the first transient and
+   again in the second. The composed deck keeps the bench's hold path on xint.x1.cmfb, which the
+   flat extraction names xint.x1_cmfb, so that path hangs on a node of its own, and the change of clocks was
+   enough to upset the time step there. A copy with the name mended ran through, and signoff's own ota_cds
+   deck, which carries the extracted name, met its rows at the four corners (23:08 UTC). The fix is to give
+   the composed decks the extracted names, as signoff does.
 
 3. CDS amplifier and pixel model
 ================================
