@@ -81,6 +81,23 @@ Each failure met while the first cut was built is kept here with its cause and i
    2 pF a side to differential noise and none to the common mode. startup then reads 18.2 to 18.4 us at the
    four corners.
 
+1.14 CMFB refresh leaves the gain in use 20 to 28 dB short at the slow corners (open)
+   The gain in use was read from clocked column transients as the differential summing-node voltage against
+   the differential output at the end of a phase, fitted over the 65 cycles of a 64-cycle row. The integrator
+   OTA reads 75.7 dB at the end of p2 at tt, but 52.7 dB at ss_hot and 44.6 dB at ss_cold, against at least
+   73 dB from the AC benches, and the leak (Cs/Cint)/A of those figures, 1.2e-3 and 2.9e-3 a cycle, is the
+   leak that the model's extraction fits there. The CDS OTA reads 52.6 dB at the sin edge at tt. Both come
+   from the CMFB refresh: each c2 puts C3 and C4, charged to vcm - cmref, across out - cmfb, which kicks each
+   output by C3 Vd/2. The integrator takes that kick with its Cs charge at the start of p2 and slews through
+   p2 at the slow corners, and the CDS loop crosses unity at only 1.6 MHz in transfer, so part of the kick,
+   proportional to the output, is still there at the sampling instant. With the integrator OTA's C3 and C4
+   halved, ss_hot reads 70.2 dB and ss_cold 53.9 dB. An AC bench that carries the refresh capacitors as their
+   equivalent conductance (f C3 per output) reads about 43 dB for both uses at tt, 30 dB below the transients,
+   because each loop settles most of each kick within its phase, so the gain benches were left as they are.
+   The runs were ngspice copies of the linearity and tb_cds_amp decks that signoff writes, with the summing
+   nodes saved, on 2026-12-23 from 18:50 to 20:50 UTC.
+   The integrator's part is fixed by refreshing its CMFB in p1 (2.8). The CDS amplifier's stays open.
+
 2. Comparator, clock generator and feedback switches
 ====================================================
 
@@ -117,6 +134,48 @@ Each failure met while the first cut was built is kept here with its cause and i
    All 36 integrator switches are now lvt 1/0.35 and 2/0.35 gates, under 10.3 kOhm from 0.4 to 1.2 V at
    ss_cold, as in the feedback switches.
 
+2.8 Integrator CMFB refreshed in p2
+   The integrator's OTA took c1 and c2 as the CDS amplifier's does, so its refresh capacitors C3 and C4 went
+   across out - cmfb in c2, which coincides with p2. Their kick, proportional to the integrator state u,
+   arrived with the Cs charge, and at the slow corners it was not settled when p2 ended, so charge in
+   proportion to u stayed on Cs (1.14). The column now gives the integrator's c1 pins the c2 clocks and its c2
+   pins the c1 clocks, and every bench that instantiates the integrator does the same. The refresh then falls
+   in p1, where the summing node floats and a kick moves no charge. The drawn cells are unchanged.
+
+   The summing-node error at the end of p2, fitted against u and the decision over the 65 cycles of a 64-cycle
+   row at 50 %, is given in the following table as a gain, with the leak (Cs/Cint)/A that it gives.
+
+   =========  ===============  ===============  ===========  ===========
+   corner     refresh in p2    refresh in p1    leak before  leak after
+   =========  ===============  ===============  ===========  ===========
+   tt         75.7 dB          75.0 dB          8.2e-5       8.9e-5
+   ss_hot     52.0 dB          73.0 dB          1.3e-3       1.1e-4
+   ss_cold    44.6 dB          71.5 dB          2.9e-3       1.3e-4
+   =========  ===============  ===============  ===========  ===========
+
+   At the end of p1 the unsettled kick now reads 64.3 dB at ss_hot and 45.4 dB at ss_cold, against 75.6 and
+   72.6 dB before, and it costs nothing because Cs is away. The comparator made the same 65 decisions in each
+   pair of runs, and u at the end of the row moved by 2.5 mV at ss_hot and 2.7 mV at ss_cold. The figures come
+   from ngspice copies of the linearity decks that signoff writes (signoff sim signoff/akecds.toml linearity
+   --at share=0.5, 2026-12-23 21:22 UTC), with the summing nodes saved, run from 21:34 UTC. The figures
+   before the change come from the same decks with the integrator's clocks as they were, run at 19:04 (tt),
+   20:34 (ss_cold) and 21:40 UTC (ss_hot). Every figure is on the extracted OTA and integrator with the other
+   cells as schematics.
+
+   In ota_int at tt the p1 loop, which now carries C3 and C4 on its outputs, crosses unity at 14.1 MHz and
+   the p2 loop at 10.4 MHz, against 17.7 and 8.5 MHz before, and pm_int_dm is at least 66.7 degrees against
+   62.9 (signoff sim signoff/akecds.toml ota_int at the four corners, 21:59 UTC, and on the previous commit
+   at 22:05 UTC). The conv rows at the four corners moved by at most 0.001 count, 0.4 uV and 0.04 mV
+   (signoff sim signoff/akecds.toml conv, 21:49 UTC, against the previous commit from 22:25 UTC).
+
+   The model's extraction then stopped at ss_hot (open). Its ota_cds run, which scripts/spice_run.tcl composes
+   from the bench, failed with a time step too small 125.5 ns into a clock cycle, in the first transient and
+   again in the second. The composed deck keeps the bench's hold path on xint.x1.cmfb, which the
+   flat extraction names xint.x1_cmfb, so that path hangs on a node of its own, and the change of clocks was
+   enough to upset the time step there. A copy with the name mended ran through, and signoff's own ota_cds
+   deck, which carries the extracted name, met its rows at the four corners (23:08 UTC). The fix is to give
+   the composed decks the extracted names, as signoff does.
+
 3. CDS amplifier and pixel model
 ================================
 
@@ -144,6 +203,27 @@ Each failure met while the first cut was built is kept here with its cause and i
 3.6 Minimum switches too slow
    They lagged Cin by 30 ns. The CDS switches were upsized, and the injection before the dummies stays under
    1 mV.
+
+3.7 Held output 0.5 % short of the line step (open)
+   tb_cds_amp read -3.25 mV at 95 % at tt and -2.20 mV at 50 % at ff, 1.62 V, 85 C (crossing_cds_transfer).
+   The OTA's CMFB refresh kicks each output by C3 Vd/2 at every c2 (design failures 1.14), and in transfer the
+   loop, with the line inside it, leaves about 2.5 mV of the kick at 95 % when sin opens at the end of c1, of
+   which about half is held. On a one-row copy of tb_cds_amp at tt (-3.03 mV at 95 %) the refresh in transfer
+   gives -1.12 mV, the bench's Cs load kicking the output at the first p1 -1.55 mV, the refresh in hold
+   -0.02 mV, and the OTA's dc gain with the switch charge -0.33 mV. In the column, where the Cs kick follows
+   the DAC level, the mean of the CDS output at the ends of p1 is -1.63, -0.87 and -0.13 mV from the step at
+   95, 50 and 5 % at tt, a gain error of -0.34 %. Two changes to the CDS amplifier alone were tried. Holding
+   c2 off from the az edge to the sin edge (o21a_1 and a21o_1 on c2 and c2b) took the column to -0.49 and
+   -0.28 mV at 95 and 50 % and tb_cds_amp at ff, 1.62 V, 85 C to -1.47 mV at 50 % (signoff sim
+   review/crossings.toml tb_cds_amp --corner ff_hot_low_vdd, 2026-12-23 20:34 UTC), but the output common mode
+   then recovers from the line step at about 0.66 a cycle and drags the differential output through the
+   line-side input plate, and the conv bench read -107.6 uV of settling residual at ss_hot and -54.7 uV at
+   ss_cold against 50 uV (signoff sim signoff/akecds.toml conv at each corner, 19:38 UTC). Keeping six
+   refreshes after the az edge and holding off the last six before the sin edge (six flip-flops on c1) left
+   the common mode 11.3 mV from VCM at the sin edge on the block bench at tt. Neither was kept, and the fix is
+   left to the CMFB of the OTA cell. Every figure here is on the extracted OTA and integrator with the CDS
+   amplifier as a schematic. The figures without a command come from ngspice copies of the decks that signoff
+   writes, run between 18:50 and 20:50 UTC.
 
 4. Column and benches
 =====================
