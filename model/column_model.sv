@@ -32,18 +32,21 @@ module column_model (
     // writes from the block runs of one corner. Voltages are differential.
 
     real vfs;
-    localparam int POINTS = 16;
-    real cds_x[POINTS], cds_y[POINTS];
-    real droop_x[POINTS], droop_rate[POINTS];
-    int  cds_points = 0;
-    int  droop_points = 0;
     real int_gain;
     real int_leak;
-    real settle_level[POINTS], settle_shortfall[POINTS];
-    int  settle_points = 0;
     real int_offset;
+    real settle_state;
     real int_reset;
     real comp_offset;
+
+    // Tables of x y points, one after the other in one pair of arrays,
+    // because Icarus passes no array to a function.
+    localparam int TABLES = 4;
+    localparam int POINTS = 24;
+    localparam int CDS = 0, KICK = 1, DROOP = 2, SETTLE = 3;
+    real table_x[TABLES * POINTS];
+    real table_y[TABLES * POINTS];
+    int  table_size[TABLES] = '{0, 0, 0, 0};
 
     // ---------------------------------------------------------------- logic
 
@@ -62,20 +65,22 @@ module column_model (
     real signal_level = 0.0;
     real held = 0.0;
     real hold_rate = 0.0;
+    real kick = 0.0;
     realtime hold_start = 0;
 
     always @(negedge az) reset_level = pix;
 
     always @(negedge sin) begin
         signal_level = pix;
-        held         = cds_transfer(reset_level - signal_level);
-        hold_rate    = droop(reset_level - signal_level);
+        held         = table_value(CDS, reset_level - signal_level);
+        hold_rate    = table_value(DROOP, reset_level - signal_level);
+        kick         = table_value(KICK, reset_level - signal_level);
         hold_start   = $realtime;
     end
 
     function automatic real cds_output();
         if (sin)
-            return cds_transfer(reset_level - pix);
+            return table_value(CDS, reset_level - pix);
         return held + hold_rate * ($realtime - hold_start) * 1e-9;
     endfunction
 
@@ -91,65 +96,62 @@ module column_model (
     end
 
     // ---------------------------------------------------------------- integrator
-    // p2 follows the falling edge that registers the decision. Each Cs unit
-    // moves g/2 of its level into Cint, short by the fraction that the settling
-    // table gives at that level, and the OTA's finite gain leaks int_leak per
-    // cycle:
-    //   u[k] = p u[k-1] + g (x - d[k] VFS)
+    // p2 follows the falling edge that registers the decision. Cs samples the
+    // held output plus its kick from the level that the previous p2 left on
+    // Cs (previous = 0 or 1, and 0.5 after the preset), and moves it less the
+    // DAC level into Cint. A full-scale step overshoots by the settling excess,
+    // read at the level moved by settle_state times the starting state, and
+    // the OTA's finite gain leaks int_leak per cycle:
+    //   v    = vcds + int_offset + kick(x) previous
+    //   L    = v - d VFS
+    //   u[k] = p u[k-1] + g L - excess(L + settle_state u[k-1])
     // In the preset cycle one unit takes the levels of a 1 and the other those
-    // of a 0, so u[0] = g (x - VFS/2).
+    // of a 0, so the step is that of the level v - VFS/2.
 
-    function automatic real unit_step(input real level);
-        return 0.5 * int_gain * level * (1.0 - shortfall(level < 0.0 ? -level : level));
-    endfunction
-
-    real x_sampled;
+    real previous = 0.0;
+    real level;
 
     always @(negedge clk) begin
         #1;
-        x_sampled = cds_output() + int_offset;
-        if (int_rst)
+        if (int_rst) begin
             vint = int_reset;
-        else if (conv && half)
-            vint = int_leak * vint + unit_step(x_sampled - vfs) + unit_step(x_sampled);
-        else if (conv)
-            vint = int_leak * vint + 2.0 * unit_step(x_sampled - (decision ? vfs : 0.0));
+        end else if (conv) begin
+            level = cds_output() + int_offset + kick * previous - (half ? 0.5 * vfs : (decision ? vfs : 0.0));
+            vint  = int_leak * vint + int_gain * level - table_value(SETTLE, level + settle_state * vint);
+            previous = half ? 0.5 : real'(decision);
+        end
     end
 
     always @(posedge int_rst) vint = int_reset;
 
     // ---------------------------------------------------------------- tables
-    // Linear between the measured points and along the end segments beyond them.
+    // Linear between the measured points and along the end segments beyond
+    // them. The settling excess grows about exponentially with the level, so
+    // between two of its points of one sign and at least SETTLE_FLOOR in size
+    // it is read geometrically. Smaller points lie within the rig's noise.
 
-    function automatic real cds_transfer(input real at);
-        int segment = 0;
-        while (segment < cds_points - 2 && at > cds_x[segment + 1])
-            segment++;
-        return cds_y[segment] + (cds_y[segment + 1] - cds_y[segment]) * (at - cds_x[segment])
-                                / (cds_x[segment + 1] - cds_x[segment]);
-    endfunction
+    localparam real SETTLE_FLOOR = 50e-6;
 
-    function automatic real shortfall(input real at);
-        int segment = 0;
-        while (segment < settle_points - 2 && at > settle_level[segment + 1])
+    function automatic real table_value(input int index, input real at);
+        int  first = index * POINTS;
+        int  segment = first;
+        real share;
+        while (segment < first + table_size[index] - 2 && at > table_x[segment + 1])
             segment++;
-        return settle_shortfall[segment] + (settle_shortfall[segment + 1] - settle_shortfall[segment])
-                                           * (at - settle_level[segment]) / (settle_level[segment + 1] - settle_level[segment]);
-    endfunction
-
-    function automatic real droop(input real at);
-        int segment = 0;
-        while (segment < droop_points - 2 && at > droop_x[segment + 1])
-            segment++;
-        return droop_rate[segment] + (droop_rate[segment + 1] - droop_rate[segment]) * (at - droop_x[segment])
-                                     / (droop_x[segment + 1] - droop_x[segment]);
+        share = (at - table_x[segment]) / (table_x[segment + 1] - table_x[segment]);
+        if (index == SETTLE && share >= 0.0 && share <= 1.0 && table_y[segment] * table_y[segment + 1] > 0.0
+                && table_y[segment] * table_y[segment] >= SETTLE_FLOOR * SETTLE_FLOOR
+                && table_y[segment + 1] * table_y[segment + 1] >= SETTLE_FLOOR * SETTLE_FLOOR)
+            return table_y[segment] * (table_y[segment + 1] / table_y[segment]) ** share;
+        return table_y[segment] + (table_y[segment + 1] - table_y[segment]) * share;
     endfunction
 
     // ---------------------------------------------------------------- parameter file
 
-    localparam int PARAMETERS = 9;
-    string required[PARAMETERS] = '{"vfs", "cds_points", "droop_points", "int_gain", "int_leak",
-                                    "int_offset", "settle_points", "int_reset", "comp_offset"};
+    localparam int PARAMETERS = 11;
+    string required[PARAMETERS] = '{"cds_points", "kick_points", "droop_points", "settle_points", "vfs",
+                                    "int_gain", "int_leak", "int_offset", "settle_state", "int_reset",
+                                    "comp_offset"};
 
     function automatic bit is_number(input string token);
         bit digit = 0;
@@ -220,35 +222,26 @@ module column_model (
                 $fatal(1, "column_model: %s line %0d: %s is given twice", path, line_number, name);
             seen[index] = 1;
 
-            if (index == 1 || index == 2 || index == 6) begin
+            if (index < TABLES) begin
                 if (count < 4 || count % 2 != 0)
                     $fatal(1, "column_model: %s line %0d: %s needs 2 to %0d x y pairs", path, line_number, name, POINTS);
                 for (int i = 0; i < count; i += 2) begin
                     if (i > 0 && values[i] <= values[i - 2])
                         $fatal(1, "column_model: %s line %0d: %s x values must rise", path, line_number, name);
-                    if (index == 1) begin
-                        cds_x[cds_points] = values[i];
-                        cds_y[cds_points] = values[i + 1];
-                        cds_points++;
-                    end else if (index == 6) begin
-                        settle_level[settle_points] = values[i];
-                        settle_shortfall[settle_points] = values[i + 1];
-                        settle_points++;
-                    end else begin
-                        droop_x[droop_points] = values[i];
-                        droop_rate[droop_points] = values[i + 1];
-                        droop_points++;
-                    end
+                    table_x[index * POINTS + i / 2] = values[i];
+                    table_y[index * POINTS + i / 2] = values[i + 1];
                 end
+                table_size[index] = count / 2;
             end else begin
                 if (count != 1)
                     $fatal(1, "column_model: %s line %0d: %s takes one value", path, line_number, name);
                 case (index)
-                    0:       vfs = values[0];
-                    3:       int_gain = values[0];
-                    4:       int_leak = values[0];
-                    5:       int_offset = values[0];
-                    7:       int_reset = values[0];
+                    4:       vfs = values[0];
+                    5:       int_gain = values[0];
+                    6:       int_leak = values[0];
+                    7:       int_offset = values[0];
+                    8:       settle_state = values[0];
+                    9:       int_reset = values[0];
                     default: comp_offset = values[0];
                 endcase
             end
