@@ -283,10 +283,11 @@ The items below are open in ``signoff/pending`` at RUN_NAME and are stated there
    * - Item
      - State
    * - inl
-     - Missed. The model's INL is 0.975 LSB at tt but 1.38 LSB at ss_cold and 1.44 LSB at ss_hot in the
-       runs by hand, against 1 LSB. The bow comes from the extracted integrator's steps at full-scale
-       levels, which come out 0.9 to 1.9 % larger than its small-signal gain gives as the OTA recovers from
-       slewing within p2. Three model forms were tried; the integrator circuit was not changed.
+     - Missed at ss_hot. The model's INL is 1.05 LSB at ss_hot, 0.91 LSB at ss_cold, 0.62 LSB at tt and
+       0.27 LSB at ff_hot in the runs by hand, against 1 LSB. The model follows 64-cycle rows on
+       transistors at thirteen levels within 0.09 LSB at tt and 0.21 LSB at ss_hot. The bow comes from
+       the extracted integrator's steps at full-scale levels, which overshoot by up to 4.5 mV at ss_hot
+       as the OTA recovers from slewing within p2. The integrator circuit was not changed.
    * - inl_half (stretch)
      - Missed, as inl.
    * - planted model fault

@@ -566,3 +566,48 @@ Each failure met while the first cut was built is kept here with its cause and i
    levels that the rig reaches (about 0.25 and 0.47 V); joining the two full-scale levels into one point
    gave 1.77 LSB. The remaining lever is the integrator itself, its recovery from slewing on a full-scale
    step within p2, which was not changed here, so the row stays open.
+
+8.10 Settling table interpolated across the middle of the range
+   The three rig rows gave steps near 0.25 and 0.47 V only, and the table was a straight line between
+   them. The extracted integrator's excess grows about exponentially above 0.3 V instead (at ss_hot
+   0.43 mV at 0.35 V, 1.0 mV at 0.39 V, 2.6 mV at 0.44 V and 4.5 mV at 0.49 V of negative level), so the
+   line overstated it across the middle and the model bowed about 0.9 LSB more than the transistors in
+   64-cycle rows at tt. The rig now gives steps at ten levels from 0.015 to 0.485 V of either sign, and
+   the table is read geometrically between points of one sign.
+
+8.11 Ten rows of the logic's sequence too costly
+   Ten rows of 24 overhead cycles each would have taken about 930 s of CPU at tt. The rows after the
+   first keep its reset sample and take only a new signal sample, with the line moved during the
+   conversion before. With sin closed for three periods the CDS output was still 0.6 mV from settled at
+   tt and 1.4 mV at ss_hot when it opened. Seven periods leave 2 and 38 uV, and the rig takes about
+   560 s at tt against 416 s for the three rows before.
+
+8.12 Steps after a 1 larger than the read output gives
+   With the CDS output read 1 ns before p1 falls, every step after a 1 moved 100 uV (tt) to 300 uV
+   (ss_hot) more than after a 0, at every level. The output is still recovering from the Cs kick there,
+   and the Cs plates follow it through their switches. Reading the voltage across Cs instead halved the
+   term at ss_hot but left 185 uV. The fit takes it from the small steps as a step kick, and the model
+   adds it to each level's kick.
+
+8.13 Full-scale excess depends on the starting state
+   Among full-scale steps of one level, those that start further from the common mode in their own
+   direction settle better. At ss_hot a step at -0.40 V gained 6.5 uV of excess per mV lower start,
+   about a third of what a mV more level gives. The excess is taken against the effective level
+   L + 0.34 u at ss_hot (0.24 at tt), fitted so that the table, read as the model reads it, fits the
+   steps best.
+
+8.14 Leak fitted from steps that are not leak
+   The leak was the slope of every group of equal level against its starting states, full-scale steps
+   included, whose excess depends on the state (8.13). Small steps alone give 1 - p = 5e-5 at tt,
+   1.25e-3 at ss_hot and 3.2e-3 at ss_cold, the same slope from -0.24 to +0.17 V of state. This is the
+   integrator OTA's gain at the end of p2 in use, about 52.7 dB at ss_hot and 44.6 dB at ss_cold in
+   transient runs of the column, against 73 dB in its AC benches. At ff_hot the small steps of the
+   first row rose by 60 uV over the eight cycles after the reset, as the integrator's common mode
+   settles, and the fit read 1 - p = -2.3e-4 and stopped. The leak now comes from steps nine cycles or
+   more after the preset.
+
+8.15 State gain set by the sign of noise points
+   Fitted with the table read geometrically between any two points of one sign, the state gain of a
+   synthetic rig came out 0.30 or 0.03 depending on the sign of a small step's excess of 1e-15 V, since
+   that sign decided whether the segment to the first full-scale point was geometric. The table is now
+   read geometrically only where both points are 50 uV or more.

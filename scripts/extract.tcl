@@ -9,6 +9,7 @@ namespace eval extract {
     variable full_scale 0.5
     variable hold       256e-6
     variable reset_cycles 8
+    variable leak_resolution 1e-4
     variable settle_floor 50e-6
     variable parameter_names {vfs cds_points kick_points droop_points int_gain int_leak int_offset settle_points
                               settle_state int_reset comp_offset}
@@ -424,13 +425,13 @@ proc extract::fit_integrator {rows full_scale} {
     # The integrator's common mode settles for about eight cycles after the
     # reset is released, and at ff_hot it moves the small steps by up to
     # 60 uV over that time, as much as a leak of 1e-4 does over a row. The
-    # leak is therefore taken from the later steps. A pole above 1 within
-    # three standard errors is a lossless integrator that the runs cannot
-    # tell from a slightly leaky one.
+    # leak is therefore taken from the later steps, and a pole above 1 by
+    # less than three standard errors or less than leak_resolution is a
+    # lossless integrator that the runs cannot tell from a slightly leaky one.
     set settled [lmap step $small {expr {[lindex $step 6] > $extract::reset_cycles ? $step : [continue]}}]
     lassign [leak $settled] leak leak_error
-    if {$leak > 1.0 + 3.0 * $leak_error} {
-        error "the integrator's pole fits as $leak, above 1 by more than three times its error of $leak_error"
+    if {$leak > 1.0 + max(3.0 * $leak_error, $extract::leak_resolution)} {
+        error "the integrator's pole fits as $leak, above 1 by more than three times its error of $leak_error and more than $extract::leak_resolution"
     }
     set leak [expr {min($leak, 1.0)}]
 
@@ -503,13 +504,13 @@ proc extract::fit_integrator {rows full_scale} {
     # The integrator's common mode settles for about eight cycles after the
     # reset is released, and at ff_hot it moves the small steps by up to
     # 60 uV over that time, as much as a leak of 1e-4 does over a row. The
-    # leak is therefore taken from the later steps. A pole above 1 within
-    # three standard errors is a lossless integrator that the runs cannot
-    # tell from a slightly leaky one.
+    # leak is therefore taken from the later steps, and a pole above 1 by
+    # less than three standard errors or less than leak_resolution is a
+    # lossless integrator that the runs cannot tell from a slightly leaky one.
     set settled [lmap step $small {expr {[lindex $step 6] > $extract::reset_cycles ? $step : [continue]}}]
     lassign [leak $settled] leak leak_error
-    if {$leak > 1.0 + 3.0 * $leak_error} {
-        error "the integrator's pole fits as $leak, above 1 by more than three times its error of $leak_error"
+    if {$leak > 1.0 + max(3.0 * $leak_error, $extract::leak_resolution)} {
+        error "the integrator's pole fits as $leak, above 1 by more than three times its error of $leak_error and more than $extract::leak_resolution"
     }
     set leak [expr {min($leak, 1.0)}]
 

@@ -155,14 +155,27 @@ dummies) and 191 in the integrator, against 36 and 84 on the schematic.
 `model/column_model.sv` is a real-number SystemVerilog model of the column around the same
 `rtl/column_logic.sv`. The CDS amplifier holds cds(x), a piecewise linear transfer through measured points,
 and droops from the moment `sin` opens at a measured rate for that x. The comparator strobes
-u + comp_offset > 0 after each rising edge, and in each p2 the integrator follows
-u[k] = p u[k-1] + g (x - d[k] VFS), with each Cs unit short of its step by a measured fraction that
-depends on its level. Its parameters come from a file named by `+params=`, which `scripts/extract.tcl` writes
-from block runs of the same corner: three rows of the CDS rig with the integrator, comparator and clock
-generator (`bench/model/rows.sp`, at 5, 50 and 95 % with set decisions), the comparator bench and the
-ota_cds bench for the droop. `scripts/spice_run.tcl` composes these decks on signoff's header and netlist,
-so the block runs use the extracted OTA and integrator. Every script stops on a missing, garbled or
-truncated log, which the tcltest suites in `tests/` check.
+u + comp_offset > 0 after each rising edge. In each p2, Cs samples the held output plus a kick k(x) d_prev
+from the level that the previous p2 left on it, and the integrator follows
+
+    L    = vcds + int_offset + k(x) d_prev - d VFS
+    u[k] = p u[k-1] + g L - e(L + s u[k-1])
+
+where e is the settling excess of a step at its effective level, a table read geometrically between
+points of one sign above 50 uV, and s the state gain, because a full-scale step settles worse the further
+it lands from the common mode. Its parameters come from a file named by `+params=`, which
+`scripts/extract.tcl` writes from block runs of the same corner: the CDS rig with the integrator,
+comparator and clock generator (`bench/model/rows.sp`), the comparator bench and the ota_cds bench for the
+droop. The rig runs ten rows from 3 to 97 % of full scale with the loop's own decisions from the preset,
+so that every step starts from a state that a conversion reaches, and gives steps from 0.015 to 0.485 V
+of either sign. The first row follows the logic's sequence, and each later row keeps its reset sample and
+takes a new signal sample after seven periods of settling. Each step is read 1 ns before p1 falls, where
+Cs holds its sample, the integrator has settled from p2 and the comparator is strobed. The leak comes
+from the small steps alone, nine cycles or more after the preset, because the excess of the full-scale
+steps depends on their state and the integrator's common mode settles for about eight cycles after the
+reset. `scripts/spice_run.tcl` composes these decks on signoff's header and netlist, so the block runs
+use the extracted OTA and integrator. Every script stops on a missing, garbled or truncated log, which the
+tcltest suites in `tests/` check.
 
 | bench | what it runs | figure |
 |---|---|---|
