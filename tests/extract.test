@@ -259,6 +259,15 @@ test fit-leak-transient {a transient after the preset is not taken for leak} -se
     set truth $saved
 } -result 1
 
+test fit-leak-resolution {a pole above 1 by less than the rig resolves is taken as 1} -setup {
+    set saved $truth
+    dict set truth leak 1.00005
+} -body {
+    dict get [extract::fit_integrator [extract::rows [rig_table] $layout 0.9] 0.5] leak
+} -cleanup {
+    set truth $saved
+} -result 1.0
+
 test fit-leak-above {a pole above 1 beyond its error fails} -setup {
     set saved $truth
     dict set truth leak 1.001
