@@ -154,7 +154,7 @@ The transistors deviate by 0.34 LSB peak to peak at tt and 0.54 at ss_hot, with 
 in an S, 1.06 LSB peak to peak at tt and 1.35 at ss_hot. It runs below the transistors from about 0.2 to 0.5 of
 full scale and above them from 0.55 to 0.8, where the model's settling table is interpolated between the rig's
 steps (M1). The largest difference is +0.48 LSB at 0.05 at tt and +0.78 LSB at 0.725 at ss_hot, against the aim
-of 0.25 (design failures 8.10). At the levels of model_agree (0.05, 0.5 and 0.95) the differences are +0.48,
+of 0.25 (design failures 8.16). At the levels of model_agree (0.05, 0.5 and 0.95) the differences are +0.48,
 -0.01 and -0.38 LSB at tt and +0.43, -0.19 and -0.67 LSB at ss_hot, and at 0.2 and 0.8 they are -0.14 and +0.25
 LSB at tt and -0.13 and +0.46 LSB at ss_hot (M2). Note that model_agree compares u[64] with the transistors'
 decisions replayed, which this run does not. The tables and the parameters used are in
