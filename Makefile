@@ -59,7 +59,7 @@ $(LAYOUTS) &: layout/draw.tcl
 
 # The plot in doc/ is committed, and this remakes it from the layout.
 layout-plot: $(LAYOUTS)
-	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/integrator.gds -rd png=doc/integrator_layout.png
+	klayout -zz -r doc/tools/plot_layout.py -rd gds=build/layout/integrator.gds -rd png=doc/integrator_layout.png
 
 # ---------------------------------------------------------------- tests
 
@@ -74,15 +74,15 @@ unit:
 
 # The logic bench around the model and the reset test, which the logic
 # bench of the sign-off runs too. Any failed check or unknown output fails.
-logic: $(RTL) model/column_model.sv $(wildcard tests/logic/*.sv) scripts/logic_bench.tcl
+logic: $(RTL) model/column_model.sv $(wildcard tests/logic/*.sv) tests/logic/logic_bench.tcl
 	@mkdir -p build/logic
-	@set -o pipefail; tclsh scripts/logic_bench.tcl build/logic | tee build/logic/figures.txt
+	@set -o pipefail; tclsh tests/logic/logic_bench.tcl build/logic | tee build/logic/figures.txt
 	@grep -qx 'failures = 0' build/logic/figures.txt && grep -qx 'unknown_outputs = 0' build/logic/figures.txt || \
 	  { echo "logic: checks failed, see build/logic/logic_tb.log and build/logic/reset_tb.log" >&2; exit 1; }
 
 # The stock OpenROAD flow on the logic, in build/flow, as the flow bench runs it.
 flow: rtl/column_logic.sv flow/config.mk flow/column_logic.sdc flow/corners.tcl
-	tclsh scripts/flow.tcl build/flow
+	tclsh flow/flow.tcl build/flow
 
 # Every configuration runs, and the target fails if any of them failed.
 signoff: all
@@ -136,7 +136,7 @@ empty :=
 space := $(empty) $(empty)
 
 linearity:
-	@tclsh scripts/linearity.tcl check signoff/akecds.toml "$(CORNERS)" "$(LEVELS)" "$(ROWS)"
+	@tclsh model/linearity.tcl check signoff/akecds.toml "$(CORNERS)" "$(LEVELS)" "$(ROWS)"
 	@$(MAKE) --no-print-directory all
 	@mkdir -p $(OUT)
 	@set -o pipefail; for corner in $(CORNERS); do \
@@ -149,13 +149,13 @@ linearity:
 	  fi; \
 	  signoff sim signoff/akecds.toml linearity_params --corner $$corner --out $(OUT)/$$corner/params 2>&1 \
 	    | tee $(OUT)/$$corner.params.log || exit 1; \
-	  tclsh scripts/linearity.tcl compare signoff/akecds.toml $$corner "$(LEVELS)" $$rows \
+	  tclsh model/linearity.tcl compare signoff/akecds.toml $$corner "$(LEVELS)" $$rows \
 	    $(OUT)/$$corner/params $(OUT)/$$corner.txt || exit 1; \
 	done
 
 # CPU and elapsed minutes per bench of the last signoff run, for the README.
 bench-times:
-	tclsh scripts/bench_times.tcl build/signoff/akecds/spec
+	tclsh doc/tools/bench_times.tcl build/signoff/akecds/spec
 
 # The datasheet's curves from the run folders of one signoff run of the column,
 # named in the plots: make plots RUN="the run's name" [SPEC=folder]. With
@@ -171,13 +171,13 @@ plots:
 	@[ -d "$(SPEC)" ] || { echo "plots: no run folder $(SPEC)" >&2; exit 2; }
 	@[ -z "$(LINEARITY)" ] || [ -d "$(LINEARITY)" ] || { echo "plots: no linearity folder $(LINEARITY)" >&2; exit 2; }
 	@[ -z "$(LINEARITY)" ] || [ -n "$(LINEARITY_RUN)" ] || { echo "plots: give LINEARITY_RUN, the name of the linearity run" >&2; exit 2; }
-	tclsh scripts/plots.tcl $(SPEC) "$(RUN)" $(if $(LINEARITY),$(LINEARITY) "$(LINEARITY_RUN)")
+	tclsh doc/tools/plots.tcl $(SPEC) "$(RUN)" $(if $(LINEARITY),$(LINEARITY) "$(LINEARITY_RUN)")
 
 # The electrical characteristics table of the datasheet from the same run.
 datasheet-table:
 	@[ -n "$(RUN)" ] || { echo "datasheet-table: give RUN, the name of the signoff run that the figures come from" >&2; exit 2; }
 	@[ -f "$(SPEC)/values.csv" ] || { echo "datasheet-table: no $(SPEC)/values.csv" >&2; exit 2; }
-	tclsh scripts/datasheet_table.tcl $(SPEC)/values.csv "$(RUN)" doc/characteristics.rst
+	tclsh doc/tools/datasheet_table.tcl $(SPEC)/values.csv "$(RUN)" doc/characteristics.rst
 
 clean:
 	rm -rf build

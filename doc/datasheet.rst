@@ -239,7 +239,7 @@ rows without a unit are counts of failed checks or unknown bits.
 6. Curves
 =========
 
-The curves below are drawn by ``make plots`` (scripts/plots.tcl) from the run folders of RUN_NAME. The
+The curves below are drawn by ``make plots`` (doc/tools/plots.tcl) from the run folders of RUN_NAME. The
 transfer curve shows the model's code transitions over the whole range at tt and the counts of the
 three 64-cycle conversions on transistors at the four corners.
 

@@ -168,7 +168,7 @@ Each failure met while the first cut was built is kept here with its cause and i
    at 22:05 UTC). The conv rows at the four corners moved by at most 0.001 count, 0.4 uV and 0.04 mV
    (signoff sim signoff/akecds.toml conv, 21:49 UTC, against the previous commit from 22:25 UTC).
 
-   The model's extraction then stopped at ss_hot (open). Its ota_cds run, which scripts/spice_run.tcl composes
+   The model's extraction then stopped at ss_hot (open). Its ota_cds run, which model/spice_run.tcl composes
    from the bench, failed with a time step too small 125.5 ns into a clock cycle, in the first transient and
    again in the second. The composed deck keeps the bench's hold path on xint.x1.cmfb, which the
    flat extraction names xint.x1_cmfb, so that path hangs on a node of its own, and the change of clocks was

@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
-source [file join $root scripts agree.tcl]
+source [file join $root model agree.tcl]
 set cases [file join $root tests cases]
 
 proc mv {values} {

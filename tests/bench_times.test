@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bench_times.tcl]
+source [file join $root doc tools bench_times.tcl]
 
 # One run folder: a deck stamped at 1000 s, an ngspice log whose lines are
 # given, stamped at 1000 s plus run_seconds, and a post log stamped later

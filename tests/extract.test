@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts extract.tcl]
+source [file join $root model extract.tcl]
 set cases [file join $root tests cases]
 
 proc near {value expected tolerance} {
@@ -403,7 +403,7 @@ proc model_counts {name parameters levels} {
         settle_state 0.0 int_reset 0.0 comp_offset 0.0] $parameters]
     set status [catch {
         extract::write_params $path tt {rows.sp} $values
-        source [file join $root scripts inl.tcl]
+        source [file join $root model inl.tcl]
         set vvp [inl::compile $folder]
         inl::convert_model $vvp $path $folder written $levels
     } result]

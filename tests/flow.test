@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts flow_report.tcl]
+source [file join $root flow flow_report.tcl]
 
 proc case {name} {
     return [file join $::root tests cases $name]

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts inl.tcl]
+source [file join $root model inl.tcl]
 set cases [file join $root tests cases]
 
 proc near {value expected tolerance} {

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts linearity.tcl]
+source [file join $root model linearity.tcl]
 set cases [file join $root tests cases]
 set rows [file join $cases linearity_rows tt]
 set bad [file join $cases linearity_bad]
@@ -273,6 +273,6 @@ test linearity-main-check-missing {the check command stops on a corner with no r
 
 test linearity-main-usage {a command with the wrong arguments fails with its usage} -body {
     linearity::main {compare signoff/akecds.toml tt}
-} -returnCodes error -match glob -result {usage: tclsh scripts/linearity.tcl check *}
+} -returnCodes error -match glob -result {usage: tclsh model/linearity.tcl check *}
 
 cleanupTests

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts logic_bench.tcl]
+source [file join $root tests logic logic_bench.tcl]
 
 proc case {name} {
     return [file join $::root tests cases $name]

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts plots.tcl]
+source [file join $root doc tools plots.tcl]
 
 proc write_case {name lines} {
     set path [file join [temporaryDirectory] $name]

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts spice_run.tcl]
+source [file join $root model spice_run.tcl]
 set cases [file join $root tests cases]
 
 # ---------------------------------------------------------------- a small project

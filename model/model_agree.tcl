@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------- model_agree.tcl
 # Model against transistors on the three conv conversions
 
-set scripts [file dirname [file normalize [info script]]]
-source [file join $scripts measure.tcl]
-source [file join $scripts agree.tcl]
-source [file join $scripts spice_run.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here agree.tcl]
+source [file join $here spice_run.tcl]
 
 set cycles      64
 set conversions 3
@@ -25,7 +25,7 @@ set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 
 # ---------------------------------------------------------------- model parameters
 
-set extract [file join $scripts extract.tcl]
+set extract [file join $here extract.tcl]
 if {[catch {exec tclsh $extract $folder >@stdout 2>@stderr} message]} {
     fail "the extraction failed: $message"
 }

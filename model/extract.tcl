@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------- extract.tcl
 # Model parameters from the block runs of one corner
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] spice_run.tcl]
 
 namespace eval extract {
@@ -615,7 +615,7 @@ proc extract::format_values {values} {
 
 proc extract::write_params {path corner runs parameters} {
     set channel [open $path w]
-    puts $channel "# Column model parameters at corner $corner, written by scripts/extract.tcl"
+    puts $channel "# Column model parameters at corner $corner, written by model/extract.tcl"
     puts $channel "# from the block runs [join $runs {, }]."
     foreach name $extract::parameter_names {
         if {![dict exists $parameters $name]} {
@@ -726,7 +726,7 @@ proc extract::main {folder} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/extract.tcl FOLDER (inside a sign-off command bench)"
+        puts stderr "usage: tclsh model/extract.tcl FOLDER (inside a sign-off command bench)"
         exit 2
     }
     if {[catch {extract::main [lindex $argv 0]} message]} {

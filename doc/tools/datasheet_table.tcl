@@ -200,7 +200,7 @@ proc datasheet::table {limits config csv run} {
     variable views
     set values [values $csv]
     set lines [list \
-        ".. Written by scripts/datasheet_table.tcl from [file tail $csv] of $run." \
+        ".. Written by doc/tools/datasheet_table.tcl from [file tail $csv] of $run." \
         "" \
         ".. list-table::" \
         "   :header-rows: 1" \

@@ -54,7 +54,7 @@ proc logic_bench::run {command log} {
 }
 
 proc logic_bench::main {out} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     set logic [file join $root rtl column_logic.sv]
     set model [file join $root model column_model.sv]
     set params [file join $root tests cases model_ideal.params]

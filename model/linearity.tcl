@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------- linearity.tcl
 # Transistor and model deviations from a straight line
 
-set scripts [file dirname [file normalize [info script]]]
-source [file join $scripts measure.tcl]
-source [file join $scripts agree.tcl]
-source [file join $scripts inl.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here agree.tcl]
+source [file join $here inl.tcl]
 
 namespace eval linearity {
     namespace export *
@@ -403,9 +403,9 @@ proc linearity::write_lines {path header lines} {
 # ---------------------------------------------------------------- commands
 
 proc linearity::usage {} {
-    return "usage: tclsh scripts/linearity.tcl check CONFIG CORNERS LEVELS \[ROWS\]
-       tclsh scripts/linearity.tcl transistors CONFIG CORNER LEVELS ROWS TABLE
-       tclsh scripts/linearity.tcl compare CONFIG CORNER LEVELS ROWS PARAMS TABLE"
+    return "usage: tclsh model/linearity.tcl check CONFIG CORNERS LEVELS \[ROWS\]
+       tclsh model/linearity.tcl transistors CONFIG CORNER LEVELS ROWS TABLE
+       tclsh model/linearity.tcl compare CONFIG CORNER LEVELS ROWS PARAMS TABLE"
 }
 
 proc linearity::rows_header {rows corner levels} {

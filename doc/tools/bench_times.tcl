@@ -2,7 +2,7 @@
 # Table of CPU and elapsed minutes per bench from a signoff run folder, for
 # the README.
 #
-#   tclsh scripts/bench_times.tcl [build/signoff/akecds/spec]
+#   tclsh doc/tools/bench_times.tcl [build/signoff/akecds/spec]
 #
 # Each run folder of a deck bench holds the deck signoff wrote (run.sp),
 # ngspice's log (run.log) and, for a bench with a post command, the

@@ -164,7 +164,7 @@ from the level that the previous p2 left on it, and the integrator follows
 where e is the settling excess of a step at its effective level, a table read geometrically between
 points of one sign above 50 uV, and s the state gain, because a full-scale step settles worse the further
 it lands from the common mode. Its parameters come from a file named by `+params=`, which
-`scripts/extract.tcl` writes from block runs of the same corner: the CDS rig with the integrator,
+`model/extract.tcl` writes from block runs of the same corner: the CDS rig with the integrator,
 comparator and clock generator (`bench/model/rows.sp`), the comparator bench and the ota_cds bench for the
 droop. The rig runs ten rows from 3 to 97 % of full scale with the loop's own decisions from the preset,
 so that every step starts from a state that a conversion reaches, and gives steps from 0.015 to 0.485 V
@@ -173,7 +173,7 @@ takes a new signal sample after seven periods of settling. Each step is read 1 n
 Cs holds its sample, the integrator has settled from p2 and the comparator is strobed. The leak comes
 from the small steps alone, nine cycles or more after the preset, because the excess of the full-scale
 steps depends on their state and the integrator's common mode settles for about eight cycles after the
-reset. `scripts/spice_run.tcl` composes these decks on signoff's header and netlist, so the block runs
+reset. `model/spice_run.tcl` composes these decks on signoff's header and netlist, so the block runs
 use the extracted OTA and integrator. Every script stops on a missing, garbled or truncated log, which the
 tcltest suites in `tests/` check.
 
@@ -182,13 +182,13 @@ tcltest suites in `tests/` check.
 | model_inl | the extraction, then every code of the model in Icarus at 1024 cycles, each transition placed within 1/64 LSB | `inl_lsb` against the endpoint line, with the worst code and DNL |
 | model_agree | the extraction, the three conv conversions on transistors, and the model on the same pixel levels and the transistors' decisions | `error_mv`, the model's u[64] less the transistors' for each conversion |
 | logic | `tests/logic/logic_tb.sv` around the model, every output after each clock edge for every length, both `slow_cds` settings, back-to-back rows, a start in the done cycle, saturation at 1023 and `rst_n` in mid-row; `tests/logic/reset_tb.sv` from an unknown state | `failures`, `unknown_outputs` |
-| flow | `scripts/flow.tcl`: the stock OpenROAD flow on sky130hd at 8 MHz, slow and fast corners, 5 % derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
+| flow | `flow/flow.tcl`: the stock OpenROAD flow on sky130hd at 8 MHz, slow and fast corners, 5 % derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 The model is held to the transistors by `make linearity`, outside CI. At each corner of `CORNERS` (tt and
 ss_hot by default) it converts one 64-cycle row on transistors at each share of full scale in `LEVELS` (the
 linearity bench, thirteen levels from 0.05 to 0.95 by default, `JOBS` runs at once), runs the extraction of
 that corner (the command bench linearity_params) and converts the line steps read from those rows as 64-cycle
-rows of the model (`bench/model/linearity_tb.sv`). `scripts/linearity.tcl` reads each conversion as
+rows of the model (`bench/model/linearity_tb.sv`). `model/linearity.tcl` reads each conversion as
 x_est = (VFS (count + 1/2) + (Cint/Cs) u[N]) / (N + 1), which holds for an ideal integrator whatever the
 comparator decides, fits a straight line to x_est against the line step on each side, and writes each level's
 deviation from it in LSB of VFS/1024, with the model's less the transistors', to `OUT/CORNER.txt`
@@ -205,7 +205,7 @@ The datasheet is `doc/datasheet.rst`, with its table of characteristics generate
 
 `layout/draw.tcl` paints the OTA and the integrator around it in Magic, with no router or generator library:
 `make layout` writes `build/layout/ota.gds` and `build/layout/integrator.gds` (not committed), and
-`make layout-plot` draws `doc/integrator_layout.png` from them with KLayout (`scripts/plot_layout.py`). The OTA
+`make layout-plot` draws `doc/integrator_layout.png` from them with KLayout (`doc/tools/plot_layout.py`). The OTA
 is a subcell of its own, with its input pair in common centroid, a dummy at each end of every row, and its
 mirrored sources interdigitated; the integrator's Cs and Cint are 0.25 pF MIM units in one common-centroid
 array inside a ring of dummy units, with the switches beside their plates. Both sides of each differential
